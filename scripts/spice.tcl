@@ -14,7 +14,8 @@ proc spice::run {folder name text} {
     puts $handle $text
     close $handle
 
-    if {[catch {exec ngspice -b -o $log $deck 2>@1} message]} {
+    # ngspice writes wrdata tables into its working folder
+    if {[catch {exec sh -c {cd "$1" && exec ngspice -b -o "$2" "$3"} sh $folder $log $deck 2>@1} message]} {
         if {![file exists $log]} {
             error "ngspice did not run for $name: $message"
         }

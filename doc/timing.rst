@@ -1,0 +1,98 @@
+Phase timing
+============
+
+The sequencer (``satcol_ctrl``) runs on one 10 MHz clock and changes at most one switch phase per
+tick, so no two switch phases ever move together. Ticks are counted from tick 0, the first rising
+clock edge that samples ``rst_n`` high. The two ticks behind the reset synchronizer are part of the
+bias wait. Every tick number below is the edge after which the output has its new value, and the
+testbench checks every output against these tables on every tick.
+
+Read cycle
+----------
+
+After calibration the logic repeats lines of ``EXPOSURE + 19`` ticks (10,019 ticks, 1.0019 ms, by
+default). A line starts when the bottom-plate short opens, which ends the previous line's valid
+output. Positions are ticks from the line start.
+
+========  ===================  ===========================================
+Position  Change               Purpose
+========  ===================  ===========================================
+0         share low            hold ends, previous output no longer valid
+1         rst high             outputs shorted, C_F reset
+2         top high             top plates to V_CMI
+3         rd1 high             RD1 samples the exposed pixel (12 ticks)
+15        rd1 low              C1 charge fixed, exposure ends
+16        zero high            photodiode shorted
+17        rd2 high             RD2 samples the dark level (11 ticks)
+28        rd2 low              C2 charge fixed
+29        top low              both top plates open together
+30        rst low              feedback released
+31        share high           amplify starts
+32        rs low               row select edge with the anode shorted
+33        rs high              row selected again before the release
+34        zero low             slow release, exposure starts
+39        (none)               output settled, valid window starts
+========  ===================  ===========================================
+
+RD2 has 11 ticks rather than 8, because a dark line after a bright one kicks V_CMI when RD2
+closes. The read cycle from position 0 to a settled output (8 ticks of amplify) is 39 ticks
+(3.9 us), inside the 4 us that the specification allows.
+
+The row stays selected from position 33 of one line through position 28 of the next, so the only
+select edges fall between RD2 and the zero release, while the photodiode is shorted. A floating
+anode therefore never sees a select edge.
+
+Exposure and valid output
+-------------------------
+
+The exposure runs from the zero release (position 34) to the end of RD1 (position 15 of the next
+line) and lasts exactly ``EXPOSURE`` ticks. It therefore contains the next line's reset and RD1
+phases (positions 0 to 15), while the pixel is already being read.
+
+During the exposure up to position 0 the amplifier is in amplify and holds the previous line's
+result (share high, rst, top, rd1 and rd2 low). The output is valid from position 39 until
+position 0 of the next line, which is ``EXPOSURE - 20`` ticks (9,980 ticks by default). Note that
+the zero release ramp (about 1 us) overlaps the first ticks of this window. It acts on the column
+only, which the open RD switches keep away from the held charge.
+
+``EXPOSURE`` must be at least 21 ticks so that the window is not empty, and elaboration stops with
+an error below that. A short bench build uses, for example, ``EXPOSURE = 30`` (10-tick window).
+
+Calibration
+-----------
+
+================  ==============================  ==========================================
+Tick              Change                          Purpose
+================  ==============================  ==========================================
+reset             zero, top, rst high, trim 16    all other outputs low, done low
+10                rs high                         row selected for the dark read
+20                rd1 high                        RD1 with zero held (12 ticks)
+32                rd1 low
+33                rd2 high                        RD2 with zero held (8 ticks)
+41                rd2 low
+42                top low
+43                rst low
+44                share high                      amplify, 8 ticks to settle
+52 + 8n           trim to trial code              search slot n = 0 to 9
+59 + 8n           strobe high                     after 7 ticks of settling
+60 + 8n           strobe low, decision taken      cmp held by the comparator's latch
+93                pol high                        crossed polarity, slots 5 to 9
+132               trim to kept code               rounded mean, half up
+139               done high
+140               zero low                        first exposure, line position 34
+================  ==============================  ==========================================
+
+Slots 0 to 4 search the trim code with pol low, slots 5 to 9 with pol high. A trial bit is kept
+when ``cmp XOR pol`` is 1, and the kept code is ``(code0 + code1 + 1) >> 1``. The decision of a
+slot and the next slot's trial code share one edge. The trim code is a DAC setting, not a switch
+phase. The pol change waits one tick after the strobe falls so that the two never move together.
+
+RD2 lasts 8 ticks in calibration, because zero is held throughout and the column never moves from
+the dark level. Done rises at tick 139 (13.9 us after reset release), and the first line then starts
+its exposure at tick 140.
+
+Reset
+-----
+
+``rst_n`` low sets the reset state at once (asynchronous assertion) and drops done. Release is
+synchronized over two edges, after which calibration restarts from tick 2.

@@ -1,0 +1,188 @@
+// Phase sequencer and trim search of the satcol column readout.
+
+module satcol_ctrl #(
+    parameter int EXPOSURE = 10000            // ticks from zero release to the end of RD1, at least 21
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       cmp,
+    output logic       zero,
+    output logic       rs,
+    output logic       rd1,
+    output logic       rd2,
+    output logic       top,
+    output logic       share,
+    output logic       rst,
+    output logic       pol,
+    output logic       strobe,
+    output logic [4:0] trim,
+    output logic       done
+);
+
+    // CALIBRATION TICKS
+    // The tick counter holds the number of the rising edge since rst_n was first sampled high,
+    // so it starts at 2 behind the reset synchronizer.
+    localparam int TICK_FIRST   = 2;
+    localparam int TICK_RS      = 10;
+    localparam int TICK_RD1_ON  = 20;
+    localparam int TICK_RD1_OFF = 32;
+    localparam int TICK_RD2_ON  = 33;
+    localparam int TICK_RD2_OFF = 41;
+    localparam int TICK_TOP_OFF = 42;
+    localparam int TICK_RST_OFF = 43;
+    localparam int TICK_SHARE   = 44;
+    localparam int TICK_SEARCH  = 52;
+    localparam int BIT_TICKS    = 8;
+    localparam int POL_TICKS    = 5 * BIT_TICKS;
+    localparam int TICK_KEEP    = TICK_SEARCH + 2 * POL_TICKS;
+    localparam int TICK_DONE    = TICK_KEEP + 7;
+
+    // READ CYCLE POSITIONS
+    localparam int LINE_TICKS   = EXPOSURE + 19;
+    localparam int POSITION_BITS = $clog2(LINE_TICKS);
+    localparam int POS_SHARE_OFF = 0;
+    localparam int POS_RST_ON   = 1;
+    localparam int POS_TOP_ON   = 2;
+    localparam int POS_RD1_ON   = 3;
+    localparam int POS_RD1_OFF  = 15;
+    localparam int POS_ZERO_ON  = 16;
+    localparam int POS_RD2_ON   = 17;
+    localparam int POS_RD2_OFF  = 28;
+    localparam int POS_TOP_OFF  = 29;
+    localparam int POS_RST_OFF  = 30;
+    localparam int POS_SHARE_ON = 31;
+    localparam int POS_RS_OFF   = 32;
+    localparam int POS_RS_ON    = 33;
+    localparam int POS_ZERO_OFF = 34;
+
+    if (EXPOSURE < 21) begin : g_exposure_check
+        $error("EXPOSURE must be at least 21 ticks to leave a valid output window");
+    end
+
+    // RESET SYNCHRONIZER
+    // Assertion is asynchronous, release waits two edges to avoid a metastable start.
+    logic [1:0] reset_sync;
+    logic       reset_n;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+    end
+    assign reset_n = reset_sync[1];
+
+    // STATE
+    logic        calibrating;
+    logic [7:0]  tick;
+    logic [POSITION_BITS-1:0] position;       // read cycle position
+    logic [4:0]  code;                        // bits kept so far in this polarity
+    logic [4:0]  code_straight;               // result of polarity 0
+
+    // search decode
+    // Search slot n (0 to 9) covers ticks TICK_SEARCH + 8n to + 8n + 7, so its trial code goes out at
+    // offset 0, the strobe rises at offset 7 and the decision is taken at offset 0 of slot n + 1.
+    logic [7:0] search_tick;
+    logic [3:0] slot;
+    logic [2:0] slot_tick;
+    logic [3:0] decided_slot;
+    logic       decide;
+    logic [2:0] decided_bit;
+    logic [4:0] decided;
+
+    assign search_tick  = tick - 8'(TICK_SEARCH);
+    assign slot         = search_tick[6:3];
+    assign slot_tick    = search_tick[2:0];
+    assign decide       = (tick > TICK_SEARCH) && (tick <= TICK_KEEP) && (slot_tick == 3'd0);
+    assign decided_slot = slot - 4'd1;
+    assign decided_bit  = (decided_slot >= 4'd5) ? 3'(decided_slot - 4'd5) : decided_slot[2:0];
+    assign decided      = code | ((cmp ^ pol) ? (5'd16 >> decided_bit) : 5'd0);
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            calibrating   <= 1'b1;
+            tick          <= 8'(TICK_FIRST);
+            position      <= '0;
+            code          <= '0;
+            code_straight <= '0;
+            zero   <= 1'b1;
+            rs     <= 1'b0;
+            rd1    <= 1'b0;
+            rd2    <= 1'b0;
+            top    <= 1'b1;
+            share  <= 1'b0;
+            rst    <= 1'b1;
+            pol    <= 1'b0;
+            strobe <= 1'b0;
+            trim   <= 5'd16;
+            done   <= 1'b0;
+        end else if (calibrating) begin
+            tick <= tick + 8'd1;
+
+            // dark read with zero held
+            case (tick)
+                8'(TICK_RS):      rs    <= 1'b1;
+                8'(TICK_RD1_ON):  rd1   <= 1'b1;
+                8'(TICK_RD1_OFF): rd1   <= 1'b0;
+                8'(TICK_RD2_ON):  rd2   <= 1'b1;
+                8'(TICK_RD2_OFF): rd2   <= 1'b0;
+                8'(TICK_TOP_OFF): top   <= 1'b0;
+                8'(TICK_RST_OFF): rst   <= 1'b0;
+                8'(TICK_SHARE):   share <= 1'b1;
+                default: ;
+            endcase
+
+            // trial bit, strobe, decision
+            // The comparator's latch holds cmp after the strobe falls, so the decision and the next
+            // trial code share the edge that ends the strobe.
+            if (tick >= TICK_SEARCH && tick < TICK_KEEP && slot_tick == 3'd7) begin
+                strobe <= 1'b1;
+            end
+
+            if (decide) begin
+                strobe <= 1'b0;
+                if (tick == TICK_KEEP) begin
+                    code <= decided;
+                    trim <= 5'(({1'b0, code_straight} + {1'b0, decided} + 6'd1) >> 1);
+                end else if (decided_bit == 3'd4) begin
+                    code_straight <= decided;
+                    code <= '0;
+                    trim <= 5'd16;
+                end else begin
+                    code <= decided;
+                    trim <= decided | (5'd8 >> decided_bit);
+                end
+            end
+
+            if (tick == TICK_SEARCH + POL_TICKS + 1) begin
+                pol <= 1'b1;
+            end
+
+            if (tick == TICK_DONE) begin
+                done        <= 1'b1;
+                calibrating <= 1'b0;
+                position    <= POSITION_BITS'(POS_ZERO_OFF);
+            end
+        end else begin
+            position <= (position == POSITION_BITS'(LINE_TICKS - 1)) ? '0 : position + 1'b1;
+
+            // read cycle
+            case (position)
+                POSITION_BITS'(POS_SHARE_OFF): share <= 1'b0;
+                POSITION_BITS'(POS_RST_ON):    rst   <= 1'b1;
+                POSITION_BITS'(POS_TOP_ON):    top   <= 1'b1;
+                POSITION_BITS'(POS_RD1_ON):    rd1   <= 1'b1;
+                POSITION_BITS'(POS_RD1_OFF):   rd1   <= 1'b0;
+                POSITION_BITS'(POS_ZERO_ON):   zero  <= 1'b1;
+                POSITION_BITS'(POS_RD2_ON):    rd2   <= 1'b1;
+                POSITION_BITS'(POS_RD2_OFF):   rd2   <= 1'b0;
+                POSITION_BITS'(POS_TOP_OFF):   top   <= 1'b0;
+                POSITION_BITS'(POS_RST_OFF):   rst   <= 1'b0;
+                POSITION_BITS'(POS_SHARE_ON):  share <= 1'b1;
+                POSITION_BITS'(POS_RS_OFF):    rs    <= 1'b0;
+                POSITION_BITS'(POS_RS_ON):     rs    <= 1'b1;
+                POSITION_BITS'(POS_ZERO_OFF):  zero  <= 1'b0;
+                default: ;
+            endcase
+        end
+    end
+
+endmodule

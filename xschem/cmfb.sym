@@ -1,0 +1,48 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -20 80 -20 {}
+L 4 -80 240 80 240 {}
+L 4 -80 -20 -80 240 {}
+L 4 80 -20 80 240 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=outp dir=inout}
+L 4 -100 0 -80 0 {}
+T {outp} -75 -6 0 0 0.15 0.15 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=outn dir=inout}
+L 4 -100 20 -80 20 {}
+T {outn} -75 14 0 0 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=cmfb dir=inout}
+L 4 -100 40 -80 40 {}
+T {cmfb} -75 34 0 0 0.15 0.15 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=vocm dir=inout}
+L 4 -100 60 -80 60 {}
+T {vocm} -75 54 0 0 0.15 0.15 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=vbcm dir=inout}
+L 4 -100 80 -80 80 {}
+T {vbcm} -75 74 0 0 0.15 0.15 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=ph1 dir=inout}
+L 4 -100 100 -80 100 {}
+T {ph1} -75 94 0 0 0.15 0.15 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=ph1_b dir=inout}
+L 4 -100 120 -80 120 {}
+T {ph1_b} -75 114 0 0 0.15 0.15 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=ph2 dir=inout}
+L 4 -100 140 -80 140 {}
+T {ph2} -75 134 0 0 0.15 0.15 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=ph2_b dir=inout}
+L 4 -100 160 -80 160 {}
+T {ph2_b} -75 154 0 0 0.15 0.15 {}
+B 5 -82.5 177.5 -77.5 182.5 {name=vdd dir=inout}
+L 4 -100 180 -80 180 {}
+T {vdd} -75 174 0 0 0.15 0.15 {}
+B 5 -82.5 197.5 -77.5 202.5 {name=vss dir=inout}
+L 4 -100 200 -80 200 {}
+T {vss} -75 194 0 0 0.15 0.15 {}
+T {@symname} -60 -40 0 0 0.2 0.2 {}
+T {@name} -60 245 0 0 0.2 0.2 {}

@@ -17,13 +17,12 @@ if {![file exists $logic]} {
 # dark, dark, bright, bright, dark: the second line of each pair is the reference for the change into it
 set bright 0.45
 set levels [list 0 0 $bright $bright 0]
-set line 49
 set drive [list 0 0]
 for {set index 1} {$index < [llength $levels]} {incr index} {
-    set instant [column::tick [expr {126 + $line * $index}]]
+    set instant [column::tick [expr {[column::line_start [expr {$index - 1}]] + 20}]]
     lappend drive [expr {$instant - 1e-9}] [lindex $drive end] $instant [lindex $levels $index]
 }
-set stop [expr {[column::tick [expr {155 + $line * [llength $levels]}]] + 0.1e-6}]
+set stop [expr {[column::tick [column::line_start [llength $levels]]] + 0.1e-6}]
 
 set vectors {v(outp) v(outn) v(done) v(anode) v(xdut.rd1) v(xdut.rd2) v(xdut.share) v(xdut.xreadout.vcmi)}
 set deck [column::deck $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $logic $vdd $drive $stop $vectors]

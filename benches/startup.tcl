@@ -15,7 +15,8 @@ if {![file exists $logic]} {
 }
 
 set vectors {v(outp) v(outn) v(done) v(rst_n) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xdut.strobe) v(xdut.share)}
-set deck [column::deck $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $logic $vdd dark 22.6e-6 $vectors]
+set stop [expr {[column::tick [column::line_start 1]] + 0.1e-6}]
+set deck [column::deck $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $logic $vdd dark $stop $vectors]
 if {[catch {column::simulate $folder startup $deck $vectors} waves]} {
     puts stderr "startup: $waves"
     exit 1
@@ -57,8 +58,8 @@ foreach strobe [waveform::crossings $times $wave(strobe) $half rise] {
     set instant [expr {$strobe - 2e-9}]
     lappend pairs [code_at $instant] [expr {1e3 * [difference_at $instant]}]
 }
-if {[llength $pairs] != 40} {
-    puts stderr "startup: expected 20 strobes before done, saw [expr {[llength $pairs] / 2}]"
+if {[llength $pairs] != 20} {
+    puts stderr "startup: expected 10 strobes before done, saw [expr {[llength $pairs] / 2}]"
     exit 1
 }
 set kept [code_at $doneTime]

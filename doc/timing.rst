@@ -66,20 +66,22 @@ Tick              Change                          Purpose
 ================  ==============================  ==========================================
 reset             zero, top, rst high, trim 16    all other outputs low, done low
 10                rs high                         row selected for the dark read
-20                rd1 high                        RD1 with zero held (12 ticks)
-32                rd1 low
-33                rd2 high                        RD2 with zero held (8 ticks)
-41                rd2 low
-42                top low
-43                rst low
-44                share high                      amplify, 8 ticks to settle
-52 + 8n           trim to trial code              search slot n = 0 to 9
-59 + 8n           strobe high                     after 7 ticks of settling
-60 + 8n           strobe low, decision taken      cmp held by the comparator's latch
-93                pol high                        crossed polarity, slots 5 to 9
-132               trim to kept code               rounded mean, half up
-139               done high
-140               zero low                        first exposure, line position 34
+11                rd2 high                        C2's bottom plate brought to the column
+12                rd1 high                        C1's bottom plate, then RD1 (20 ticks)
+20                rd2 low                         C2 holds the column level
+32                rd1 low                         RD1 sampled with zero held
+33                rd2 high                        RD2 with zero held (11 ticks)
+44                rd2 low
+45                top low
+46                rst low
+47                share high                      amplify, 8 ticks to settle
+55 + 8n           trim to trial code              search slot n = 0 to 9
+62 + 8n           strobe high                     after 7 ticks of settling
+63 + 8n           strobe low, decision taken      cmp held by the comparator's latch
+96                pol high                        crossed polarity, slots 5 to 9
+135               trim to kept code               rounded mean, half up
+142               done high
+143               zero low                        first exposure, line position 34
 ================  ==============================  ==========================================
 
 Slots 0 to 4 search the trim code with pol low, slots 5 to 9 with pol high. A trial bit is kept
@@ -87,9 +89,13 @@ when ``cmp XOR pol`` is 1, and the kept code is ``(code0 + code1 + 1) >> 1``. Th
 slot and the next slot's trial code share one edge. The trim code is a DAC setting, not a switch
 phase. The pol change waits one tick after the strobe falls so that the two never move together.
 
-RD2 lasts 8 ticks in calibration, because zero is held throughout and the column never moves from
-the dark level. Done rises at tick 139 (13.9 us after reset release), and the first line then starts
-its exposure at tick 140.
+The calibration read must see the same offset as a normal read. After power-up both bottom
+plates sit near V_CMI, so a first RD2 would swing C2 by the whole column level, kick V_CMI by
+tens of millivolts and leave it unrecovered at the sampling edge (22 mV of false offset at tt in
+the first whole-circuit run). Both plates are therefore brought to the column before the two
+samples, as a previous line leaves them, and RD2 has the same 11 ticks as in a read cycle. Done
+rises at tick 142 (14.2 us after reset release), and the first line then starts its exposure at
+tick 143.
 
 Reset
 -----

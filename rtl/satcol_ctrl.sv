@@ -24,14 +24,16 @@ module satcol_ctrl #(
     // so it starts at 2 behind the reset synchronizer.
     localparam int TICK_FIRST   = 2;
     localparam int TICK_RS      = 10;
-    localparam int TICK_RD1_ON  = 20;
+    localparam int TICK_PRE_ON  = 11;         // C2's bottom plate follows the column
+    localparam int TICK_RD1_ON  = 12;
+    localparam int TICK_PRE_OFF = 20;
     localparam int TICK_RD1_OFF = 32;
     localparam int TICK_RD2_ON  = 33;
-    localparam int TICK_RD2_OFF = 41;
-    localparam int TICK_TOP_OFF = 42;
-    localparam int TICK_RST_OFF = 43;
-    localparam int TICK_SHARE   = 44;
-    localparam int TICK_SEARCH  = 52;
+    localparam int TICK_RD2_OFF = 44;
+    localparam int TICK_TOP_OFF = 45;
+    localparam int TICK_RST_OFF = 46;
+    localparam int TICK_SHARE   = 47;
+    localparam int TICK_SEARCH  = 55;
     localparam int BIT_TICKS    = 8;
     localparam int POL_TICKS    = 5 * BIT_TICKS;
     localparam int TICK_KEEP    = TICK_SEARCH + 2 * POL_TICKS;
@@ -118,9 +120,13 @@ module satcol_ctrl #(
             tick <= tick + 8'd1;
 
             // dark read with zero held
+            // Both bottom plates are first brought to the column, as a previous line leaves them,
+            // so the sampling edges kick V_CMI no harder than in a normal read.
             case (tick)
                 8'(TICK_RS):      rs    <= 1'b1;
+                8'(TICK_PRE_ON):  rd2   <= 1'b1;
                 8'(TICK_RD1_ON):  rd1   <= 1'b1;
+                8'(TICK_PRE_OFF): rd2   <= 1'b0;
                 8'(TICK_RD1_OFF): rd1   <= 1'b0;
                 8'(TICK_RD2_ON):  rd2   <= 1'b1;
                 8'(TICK_RD2_OFF): rd2   <= 1'b0;

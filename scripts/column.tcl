@@ -5,6 +5,8 @@ namespace eval column {
     variable firstEdge 50e-9   ;# first rising clock edge
     variable release 2e-6      ;# reset released, 1 us after the supply ramp
     variable ramp 1e-6         ;# supply ramp
+    variable doneTick 142      ;# done rises, as the logic's calibration table gives
+    variable lineTicks 49      ;# EXPOSURE of the short build plus 19
 }
 
 # TICK TIMES
@@ -15,6 +17,15 @@ proc column::tick {number} {
     variable release
     set edges [expr {ceil(($release - $firstEdge) / $period)}]
     return [expr {$firstEdge + ($edges + $number) * $period}]
+}
+
+# LINE STARTS
+# Read cycle number index begins at this tick (its position 0, where the previous hold ends).
+# The first exposure starts one tick after done, at position 34 of the cycle before read 0.
+proc column::line_start {index} {
+    variable doneTick
+    variable lineTicks
+    return [expr {$doneTick + 1 - 34 + $lineTicks * ($index + 1)}]
 }
 
 # DECK

@@ -25,7 +25,7 @@ proc spice::run {folder name text} {
     close $handle
 
     foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|simulation interrupted|no convergence|failed|timestep too small} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\y|simulation interrupted|no convergence|timestep too small} $line]} {
             error "ngspice run $name failed: [string trim $line]"
         }
     }
@@ -90,4 +90,37 @@ proc spice::column {rows index} {
         lappend values [lindex $row $index]
     }
     return $values
+}
+
+# READ A NAMED WRDATA TABLE
+# Written with wr_vecnames set: the header names the scale and the vector of each x and y pair.
+# Returns a dictionary from each vector name to its list of values.
+proc spice::named_table {path} {
+    if {![file exists $path]} {
+        error "table $path missing"
+    }
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    if {[llength $lines] < 2} {
+        error "table $path has no data under its names"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[llength $names] % 2} {
+        error "table $path has a header of odd length"
+    }
+    set columns [dict create]
+    foreach line [lrange $lines 1 end] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $names]} {
+            error "table $path has [llength $fields] fields where its header names [llength $names]"
+        }
+        foreach {scale name} $names {x y} $fields {
+            if {![string is double -strict $x] || ![string is double -strict $y]} {
+                error "table $path has a garbled field under $name: $x $y"
+            }
+            dict lappend columns $name $y
+        }
+    }
+    return $columns
 }

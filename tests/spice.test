@@ -30,4 +30,46 @@ test table-missing {a missing table fails} -body {
     spice::table /nonexistent/table.txt
 } -returnCodes error -match glob -result {*missing*}
 
+
+
+test named-read {header names key the columns} -setup {
+    set path [makeFile "frequency onoise_total frequency onoise_total.r1\n 1e3 2e-6 1e3 1e-6\n" named.txt]
+} -body {
+    dict get [spice::named_table $path] onoise_total.r1
+} -result 1e-6
+
+test named-short {a row shorter than its header fails} -setup {
+    set path [makeFile "f a f b\n 1 2 1\n" short.txt]
+} -body {
+    spice::named_table $path
+} -returnCodes error -match glob -result {*header*}
+
+test named-empty {a header alone fails} -setup {
+    set path [makeFile "f a\n" header.txt]
+} -body {
+    spice::named_table $path
+} -returnCodes error -match glob -result {*no data*}
+
+test named-garbled {a garbled field fails} -setup {
+    set path [makeFile "f a\n 1 x\n" garbled.txt]
+} -body {
+    spice::named_table $path
+} -returnCodes error -match glob -result {*garbled*}
+test named-odd {a header of odd length fails} -setup {
+    set path [makeFile "f a b\n 1 2 3\n" odd.txt]
+} -body {
+    spice::named_table $path
+} -returnCodes error -match glob -result {*odd*}
+
+test run-known {a divider gives its known figure} -body {
+    set folder [makeDirectory run_known]
+    set output [spice::run $folder divider "divider\nv1 a 0 1.8\nr1 a b 1k\nr2 b 0 2k\n.control\nop\necho \"mid = \$&v(b)\"\n.endc\n.end"]
+    spice::figure $output mid
+} -match near -result 1.2
+
+test run-error {an ngspice error fails the run} -body {
+    set folder [makeDirectory run_error]
+    spice::run $folder broken "broken\nv1 a 0 1\nx1 a nosuchcell\n.control\nop\n.endc\n.end"
+} -returnCodes error -match glob -result {*failed*}
+
 cleanupTests

@@ -236,11 +236,11 @@ C {sky130_stdcells/nor2_1.sym} 1200 600 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VP
 C {devices/lab_pin.sym} 1140 580 0 0 {name=l54 lab=set}
 C {devices/lab_pin.sym} 1140 620 0 0 {name=l55 lab=cmp}
 C {devices/lab_pin.sym} 1260 600 0 1 {name=l56 lab=cmp_b}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -300 400 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 400 0 0 {name=C1 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -300 370 0 1 {name=l66 lab=di_p}
 C {devices/lab_pin.sym} -300 430 0 1 {name=l67 lab=vss}
-T {W 5 L 5, about 55 fF stretches T_int to cut the noise band} -280 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -300 550 0 0 {name=C2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+T {W 4 L 4, about 36 fF with the pair drains stretches T_int to cut the noise band} -280 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 550 0 0 {name=C2 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -300 520 0 1 {name=l68 lab=di_n}
 C {devices/lab_pin.sym} -300 580 0 1 {name=l69 lab=vss}
 T {matched to C1} -280 550 0 0 0.2 0.2 {}

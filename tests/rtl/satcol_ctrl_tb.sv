@@ -6,7 +6,7 @@ module satcol_ctrl_tb;
 
     parameter int EXPOSURE = 30;
     localparam int LINE_TICKS = EXPOSURE + 19;
-    localparam int DONE_TICK = 139;
+    localparam int DONE_TICK = 142;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -51,13 +51,13 @@ module satcol_ctrl_tb;
         if (at < DONE_TICK + 1) begin
             z  = 1;
             r  = at >= 10;
-            p1 = at >= 20 && at < 32;
-            p2 = at >= 33 && at < 41;
-            t  = at < 42;
-            c  = at < 43;
-            s  = at >= 44;
-            p  = at >= 93;
-            st = at >= 52 && at < 132 && (at - 52) % 8 == 7;
+            p1 = at >= 12 && at < 32;
+            p2 = (at >= 11 && at < 20) || (at >= 33 && at < 44);
+            t  = at < 45;
+            c  = at < 46;
+            s  = at >= 47;
+            p  = at >= 96;
+            st = at >= 55 && at < 135 && (at - 55) % 8 == 7;
             d  = at >= DONE_TICK;
         end else begin
             position = (34 + at - (DONE_TICK + 1)) % LINE_TICKS;

@@ -1,0 +1,64 @@
+package require tcltest 2
+namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+foreach script {spice waveform column reads} {
+    source [file join $::project_root scripts $script.tcl]
+}
+
+test tick-zero {tick 0 is the first rising edge after the reset release} -body {
+    column::tick 0
+} -match near -result 2.05e-6
+
+test tick-later {ticks are 100 ns apart} -body {
+    expr {[column::tick 10] - [column::tick 0]}
+} -match near -result 1e-6
+
+test line-start {the first read cycle begins 16 ticks after done} -body {
+    list [column::line_start 0] [column::line_start 2]
+} -result {158 256}
+
+test deck-dark {a dark deck has no anode drive} -body {
+    set deck [column::deck /root header.spice cells.spice logic 1.8 dark 1e-6 {v(outp)}]
+    list [string match *vanode* $deck] [string match {*tran 2n 1e-6*} $deck]
+} -result {0 1}
+
+test deck-driven {a driven anode goes through 10 MOhm} -body {
+    set deck [column::deck /root header.spice cells.spice logic 1.8 {0 0 1e-6 0.45} 2e-6 {v(outp)}]
+    regexp {ranode anode_source anode 10meg} $deck
+} -result 1
+
+# Two read cycles drawn by hand: rd1 falls at 2 and 12, rd2 at 4 and 14, share is high from 5 to 9
+# and from 15 to 19, and the differential output holds 3 mV and then 5 mV.
+proc two_reads {} {
+    set times {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20}
+    set rd1 {1 1 0 0 0 0 0 0 0 0 0 1 0 0 0 0 0 0 0 0 0}
+    set rd2 {0 0 0 1 0 0 0 0 0 0 0 0 0 1 0 0 0 0 0 0 0}
+    set share {0 0 0 0 0 1 1 1 1 0 0 0 0 0 0 1 1 1 1 0 0}
+    set outp {}
+    set outn {}
+    foreach time $times {
+        lappend outp [expr {$time < 10 ? 0.903 : 0.905}]
+        lappend outn 0.9
+    }
+    return [dict create time $times v(xdut.rd1) $rd1 v(xdut.rd2) $rd2 v(xdut.share) $share v(outp) $outp v(outn) $outn]
+}
+
+test reads-found {both reads are found with their instants} -body {
+    set found [reads::find [two_reads] 1.0 0]
+    list [llength $found] [dict get [lindex $found 0] rd1] [dict get [lindex $found 1] hold_end]
+} -result {2 1.5 18.5}
+
+test reads-after {reads before the given instant are skipped} -body {
+    llength [reads::find [two_reads] 1.0 5]
+} -result 1
+
+test reads-held {the held output is the difference, not either side} -body {
+    set found [reads::find [two_reads] 1.0 0]
+    list [reads::held [two_reads] [lindex $found 0]] [reads::held [two_reads] [lindex $found 1]]
+} -match near -result {0.003 0.005}
+
+test reads-missing {a waveform without the switch vectors fails} -body {
+    reads::find [dict create time {0 1} v(outp) {0 0}] 1.0 0
+} -returnCodes error -match glob -result {*not known*}
+
+cleanupTests

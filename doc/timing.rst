@@ -65,23 +65,24 @@ Calibration
 Tick              Change                          Purpose
 ================  ==============================  ==========================================
 reset             zero, top, rst high, trim 16    all other outputs low, done low
-10                rs high                         row selected for the dark read
-11                rd2 high                        C2's bottom plate brought to the column
-12                rd1 high                        C1's bottom plate, then RD1 (20 ticks)
-20                rd2 low                         C2 holds the column level
-32                rd1 low                         RD1 sampled with zero held
-33                rd2 high                        RD2 with zero held (11 ticks)
-44                rd2 low
-45                top low
-46                rst low
-47                share high                      amplify, 8 ticks to settle
-55 + 8n           trim to trial code              search slot n = 0 to 9
-62 + 8n           strobe high                     after 7 ticks of settling
-63 + 8n           strobe low, decision taken      cmp held by the comparator's latch
-96                pol high                        crossed polarity, slots 5 to 9
-135               trim to kept code               rounded mean, half up
-142               done high
-143               zero low                        first exposure, line position 34
+0 to 59           (none)                          references and common mode settle
+60                rs high                         row selected for the dark read
+61                rd2 high                        C2's bottom plate brought to the column
+62                rd1 high                        C1's bottom plate, then RD1 (20 ticks)
+70                rd2 low                         C2 holds the column level
+82                rd1 low                         RD1 sampled with zero held
+83                rd2 high                        RD2 with zero held (11 ticks)
+94                rd2 low
+95                top low
+96                rst low
+97                share high                      amplify, 8 ticks to settle
+105 + 8n          trim to trial code              search slot n = 0 to 9
+112 + 8n          strobe high                     after 7 ticks of settling
+113 + 8n          strobe low, decision taken      cmp held by the comparator's latch
+146               pol high                        crossed polarity, slots 5 to 9
+185               trim to kept code               rounded mean, half up
+192               done high
+193               zero low                        first exposure, line position 34
 ================  ==============================  ==========================================
 
 Slots 0 to 4 search the trim code with pol low, slots 5 to 9 with pol high. A trial bit is kept
@@ -93,9 +94,13 @@ The calibration read must see the same offset as a normal read. After power-up b
 plates sit near V_CMI, so a first RD2 would swing C2 by the whole column level, kick V_CMI by
 tens of millivolts and leave it unrecovered at the sampling edge (22 mV of false offset at tt in
 the first whole-circuit run). Both plates are therefore brought to the column before the two
-samples, as a previous line leaves them, and RD2 has the same 11 ticks as in a read cycle. Done
-rises at tick 142 (14.2 us after reset release), and the first line then starts its exposure at
-tick 143.
+samples, as a previous line leaves them, and RD2 has the same 11 ticks as in a read cycle.
+
+The read also waits 60 ticks after reset release. V_CMI, V_OCM and the switched-capacitor CMFB
+come up together, and while the output common mode still moves it drags V_CMI through the C_F
+pair between the two sampling edges. With a 20-tick wait this left 14 mV of false offset at tt.
+Done rises at tick 192 (19.2 us after reset release), and the first line then starts its exposure
+at tick 193.
 
 Reset
 -----

@@ -23,17 +23,21 @@ module satcol_ctrl #(
     // The tick counter holds the number of the rising edge since rst_n was first sampled high,
     // so it starts at 2 behind the reset synchronizer.
     localparam int TICK_FIRST   = 2;
-    localparam int TICK_RS      = 10;
-    localparam int TICK_PRE_ON  = 11;         // C2's bottom plate follows the column
-    localparam int TICK_RD1_ON  = 12;
-    localparam int TICK_PRE_OFF = 20;
-    localparam int TICK_RD1_OFF = 32;
-    localparam int TICK_RD2_ON  = 33;
-    localparam int TICK_RD2_OFF = 44;
-    localparam int TICK_TOP_OFF = 45;
-    localparam int TICK_RST_OFF = 46;
-    localparam int TICK_SHARE   = 47;
-    localparam int TICK_SEARCH  = 55;
+    // The dark read waits SETTLE ticks after reset release, because V_CMI, V_OCM and the
+    // switched-capacitor CMFB come up together, and an output common mode still moving drags
+    // V_CMI through C_F between the two sampling edges (about 20 mV of false offset at tt).
+    localparam int SETTLE       = 60;
+    localparam int TICK_RS      = SETTLE;
+    localparam int TICK_PRE_ON  = SETTLE + 1;  // C2's bottom plate follows the column
+    localparam int TICK_RD1_ON  = SETTLE + 2;
+    localparam int TICK_PRE_OFF = SETTLE + 10;
+    localparam int TICK_RD1_OFF = SETTLE + 22;
+    localparam int TICK_RD2_ON  = SETTLE + 23;
+    localparam int TICK_RD2_OFF = SETTLE + 34;
+    localparam int TICK_TOP_OFF = SETTLE + 35;
+    localparam int TICK_RST_OFF = SETTLE + 36;
+    localparam int TICK_SHARE   = SETTLE + 37;
+    localparam int TICK_SEARCH  = SETTLE + 45;
     localparam int BIT_TICKS    = 8;
     localparam int POL_TICKS    = 5 * BIT_TICKS;
     localparam int TICK_KEEP    = TICK_SEARCH + 2 * POL_TICKS;
@@ -74,7 +78,7 @@ module satcol_ctrl #(
 
     // STATE
     logic        calibrating;
-    logic [7:0]  tick;
+    logic [7:0]  tick;                        // up to TICK_DONE, 192
     logic [POSITION_BITS-1:0] position;       // read cycle position
     logic [4:0]  code;                        // bits kept so far in this polarity
     logic [4:0]  code_straight;               // result of polarity 0

@@ -28,7 +28,7 @@ C {devices/lab_pin.sym} 20 270 0 1 {name=l7 lab=di_p}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l8 lab=tail}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l9 lab=cinp}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l10 lab=vss}
-T {input pair, W 32 in 8 fingers L 1, area for offset sigma near 2 mV, weak inversion for gm/I} 70 290 0 0 0.2 0.2 {}
+T {input pair, W 32 in 8 fingers L 1, area for about 1.9 mV pair offset sigma, weak inversion for gm/I} 70 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=M2
 W=32
 L=1
@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 220 470 0 1 {name=l15 lab=tail}
 C {devices/lab_pin.sym} 220 530 0 1 {name=l16 lab=vss}
 C {devices/lab_pin.sym} 180 500 0 0 {name=l17 lab=strobe}
 C {devices/lab_pin.sym} 220 500 0 1 {name=l18 lab=vss}
-T {tail switch in triode, W 0.42 L 1 sets about 25 uA at tt so T_int is near 2 ns} 270 490 0 0 0.2 0.2 {}
+T {tail switch in triode, W 0.42 L 1 sets about 25 uA at tt so T_int is near 3 ns} 270 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M3
 W=2
 L=0.5
@@ -219,14 +219,16 @@ C {devices/lab_pin.sym} 1220 70 0 1 {name=l48 lab=vdd}
 C {devices/lab_pin.sym} 1180 100 0 0 {name=l49 lab=strobe}
 C {devices/lab_pin.sym} 1220 100 0 1 {name=l50 lab=vdd}
 T {precharge of the pair drains} 1270 90 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 800 400 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 760 400 0 0 {name=l62 lab=lat_p}
-C {devices/lab_pin.sym} 840 400 0 1 {name=l63 lab=set}
-T {equal inv_1 loads on both latch nodes, whatever state the SR latch holds} 760 430 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 1200 400 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1160 400 0 0 {name=l64 lab=lat_n}
-C {devices/lab_pin.sym} 1240 400 0 1 {name=l65 lab=reset}
-T {matched to x3} 1160 430 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_1.sym} 800 400 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 740 380 0 0 {name=l62 lab=lat_p}
+C {devices/lab_pin.sym} 740 420 0 0 {name=l70 lab=lat_p}
+C {devices/lab_pin.sym} 860 400 0 1 {name=l63 lab=set}
+T {nor2_1 with tied inputs, an inverter with a low threshold, so set stays low while the latch sits near its metastable 0.8 V} 760 430 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_1.sym} 1200 400 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1140 380 0 0 {name=l64 lab=lat_n}
+C {devices/lab_pin.sym} 1140 420 0 0 {name=l71 lab=lat_n}
+C {devices/lab_pin.sym} 1260 400 0 1 {name=l65 lab=reset}
+T {matched to x3, equal loads on both latch nodes} 1160 430 0 0 0.2 0.2 {}
 C {sky130_stdcells/nor2_1.sym} 800 600 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 740 580 0 0 {name=l51 lab=reset}
 C {devices/lab_pin.sym} 740 620 0 0 {name=l52 lab=cmp_b}

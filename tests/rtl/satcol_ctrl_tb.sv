@@ -6,7 +6,7 @@ module satcol_ctrl_tb;
 
     parameter int EXPOSURE = 30;
     localparam int LINE_TICKS = EXPOSURE + 19;
-    localparam int DONE_TICK = 142;
+    localparam int DONE_TICK = 192;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -50,14 +50,14 @@ module satcol_ctrl_tb;
         int position;
         if (at < DONE_TICK + 1) begin
             z  = 1;
-            r  = at >= 10;
-            p1 = at >= 12 && at < 32;
-            p2 = (at >= 11 && at < 20) || (at >= 33 && at < 44);
-            t  = at < 45;
-            c  = at < 46;
-            s  = at >= 47;
-            p  = at >= 96;
-            st = at >= 55 && at < 135 && (at - 55) % 8 == 7;
+            r  = at >= 60;
+            p1 = at >= 62 && at < 82;
+            p2 = (at >= 61 && at < 70) || (at >= 83 && at < 94);
+            t  = at < 95;
+            c  = at < 96;
+            s  = at >= 97;
+            p  = at >= 146;
+            st = at >= 105 && at < 185 && (at - 105) % 8 == 7;
             d  = at >= DONE_TICK;
         end else begin
             position = (34 + at - (DONE_TICK + 1)) % LINE_TICKS;
@@ -268,7 +268,7 @@ module satcol_ctrl_tb;
         crossing = 18.01;
         offset = 1.5;
         hold_reset();
-        wait (tick == 70);
+        wait (tick == 120);
         hold_reset();
         wait (tick == DONE_TICK);
         #2;

@@ -17,40 +17,18 @@ set vdd $env(SIGNOFF_VDD)
 set drain_drop 0.4
 # Flicker noise below the polarity period of the search is removed with the offset by the crossbar.
 set noise_low 100e3
-set decision_delay 40e-9
-
-# COMMON NETWORK
-# The OTA outputs are sources behind a res_high_po of about its closed-loop output resistance,
-# loaded with their 0.5 pF, and reach the comparator through the crossbar (pol = 0).
-# The strobe comes from a kit inv_2, as in the phase driver. Vsupply only reads the comparator's current.
-proc network {vdd inputs strobe_source} {
-    return [string map [list @VDD $vdd @INPUTS $inputs @STROBE $strobe_source] {
-Vdd vdd 0 @VDD
-@INPUTS
-XRP outp_src outp 0 sky130_fd_pr__res_high_po_0p35 l=3.5 mult=1
-XRN outn_src outn 0 sky130_fd_pr__res_high_po_0p35 l=3.5 mult=1
-XCP outp 0 sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1
-XCN outn 0 sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1
-XCB outp outn cinp cinn 0 vdd vdd 0 crossbar
-@STROBE
-Vsupply vdd vdd_cmp 0
-XCMP cinp cinn strobe cmp vdd_cmp 0 comparator
-XLOAD cmp 0 0 vdd vdd cmp_load sky130_fd_sc_hd__inv_1
-}]
-}
 
 proc deck {title body} {
     global env
-    return "$title\n.include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n$body\n.end\n"
+    return [comparator::deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $title $body]
 }
 
 set half [expr {$vdd / 2.0}]
 set common_inputs "Vp outp_src 0 $half\nVn outn_src 0 $half"
-set driven_strobe "Vs strobe_l 0 pulse($vdd 0 20n 1n 1n 49n 100n)\nXS strobe_l 0 0 vdd vdd strobe sky130_fd_sc_hd__inv_2"
 
 # INTEGRATION TIME AND SUPPLY
 # The supply is averaged over ten strobes at 10 MHz, after the first decision has settled.
-set body [network $vdd $common_inputs $driven_strobe]
+set body [comparator::network $vdd $common_inputs [comparator::strobe_source $vdd]]
 append body "
 .control
 set num_threads=1
@@ -116,33 +94,8 @@ if {[catch {
 }
 
 # OFFSET
-# The input difference ramps slowly and the decision flips where it meets the offset. The difference
-# is read at the sources, because the comparator kicks its own inputs at every strobe edge.
-# A coarse rising ramp finds the offset, then fine ramps upward and downward through it show whether
-# the held decision leans on the next one.
-proc offset_ramp {name from to strobes} {
-    global vdd half folder driven_strobe decision_delay
-    set start 0.2e-6
-    set end [expr {$start + $strobes * 100e-9}]
-    set inputs "Vp outp_src 0 pwl(0 [expr {$half + $from / 2.0}] $start [expr {$half + $from / 2.0}] $end [expr {$half + $to / 2.0}])
-Vn outn_src 0 pwl(0 [expr {$half - $from / 2.0}] $start [expr {$half - $from / 2.0}] $end [expr {$half - $to / 2.0}])"
-    set body [network $vdd $inputs $driven_strobe]
-    append body "
-.control
-set num_threads=1
-tran 0.1n $end 0 0.1n
-let difference = v(outp_src) - v(outn_src)
-wrdata [file join $folder $name.txt] v(strobe) difference v(cmp)
-.endc"
-    spice::run $folder $name [deck "* comparator offset ramp" $body]
-    set direction [expr {$to > $from ? "rise" : "fall"}]
-    return [comparator::decision_flip [spice::table [file join $folder $name.txt]] $vdd $decision_delay $direction]
-}
-
 if {[catch {
-    set coarse [offset_ramp offset_coarse -0.020 0.020 120]
-    set offset_up [offset_ramp offset_up [expr {$coarse - 0.0015}] [expr {$coarse + 0.0015}] 100]
-    set offset_down [offset_ramp offset_down [expr {$coarse + 0.0015}] [expr {$coarse - 0.0015}] 100]
+    lassign [comparator::offset_ramps $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vdd] offset_up offset_down
 } message]} {
     puts stderr "comparator bench: offset: $message"
     exit 1

@@ -2,7 +2,6 @@
 .param dceq_rf = 5e6
 .param dceq_cin = 0.42e-12        $ cgg of one input device at tt
 .param dceq_rin = 'dceq_rf*1e-12/dceq_cin'
-.param dceq_rsc = '1/(10e6*53e-15)' $ C_R of 53 fF at 10 MHz
 .param dceq_rcs = 20e6            $ common-mode sense
 
 .subckt dc_equivalent xp xn outp outn share cmfb vcmi vbn vdd vss share_rth=1e6 shift=1
@@ -10,15 +9,14 @@ xfeedback xp xn outp outn share vcmi vdd vss dc_feedback share_rth=share_rth
 .param rho = dceq_rho
 
 * CMFB
-* C_C stays, and the refresh capacitors become their switched-capacitor resistance at
-* 10 MHz, between the outputs where they load the differential mode. The charge they hold
+* C_C stays. The refresh capacitors are parked on vocm and vbcm whenever the outputs are
+* not shorted, so in the amplify phase they load neither output. The charge they hold
 * (vocm - vbcm) has no resistive equivalent, so the common mode is sensed through large
 * resistors and a current sink of width "shift" drops exactly vocm - vbcm across them.
 * A bench trims shift from its own operating point, so the output common mode lands where
 * the clocked CMFB puts it (checked in amp_cmfb).
 xccp outp cmfb sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1 m=1
 xccn outn cmfb sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1 m=1
-xrdm outp outn vss sky130_fd_pr__res_high_po_0p35 L='2*dceq_rsc/rho' mult=1 m=1
 xrcp outp cmfb vss sky130_fd_pr__res_high_po_0p35 L='dceq_rcs/rho' mult=1 m=1
 xrcn outn cmfb vss sky130_fd_pr__res_high_po_0p35 L='dceq_rcs/rho' mult=1 m=1
 xms1 cmfb vbn ms1 vss sky130_fd_pr__nfet_01v8 W=shift L=20 ad='shift*0.29' as='shift*0.29' pd='2*shift+0.58' ps='2*shift+0.58'

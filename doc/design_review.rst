@@ -65,3 +65,41 @@ First review
      - minor
      - Calibration runs at every reset. The drift is to be stated in the datasheet from a model sweep.
      - none yet, because the model is not built (open list)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - S1
+     - A dark line after a bright one kicks V_CMI when RD2 closes, the unrecovered kick is stored on C2, and a settling bench timed against the output's own final value cannot see it.
+     - major
+     - RD2 has 11 ticks in a read cycle instead of 8. The settling bench times each read against the held output of a steady line at the same level (dark after dark, bright after bright), not against its own final value, and prints V_CMI at both sampling instants.
+     - settling bench at every corner
+   * - S2
+     - A row deselected during exposure pulls the floating anode through the follower's gate, and a reselect leaves it 15 mV or more off at 105 C, which calibration never sees.
+     - major
+     - The row select changes only at positions 32 and 33 of a read cycle, while the zeroing switch shorts the anode. The pixel bench measured the deselect case for reference (-2.9 mV left at ss_hot, -58 mV at ff_hot).
+     - logic testbench (phase table checked every tick); pixel release bench; the full 1 ms dark read at ff_hot is not built yet (open list)
+   * - S3
+     - No bench measured the comparator's offset, and a large one saturates one polarity of the search while residual_offset and pretrim_in_range still pass.
+     - major
+     - The comparator bench measures the offset of every mismatch sample with slow rising and falling ramps.
+     - comparator bench; the trim bench's search takes a comparator offset, which is not yet measured in its own samples (open list)
+   * - S4
+     - No pin or rule tells the user when the differential output is valid, or whether the exposure includes the read cycle.
+     - major
+     - The line period, the exposure and the valid window are defined in ticks (doc/timing.rst). The output holds from position 39 until the next line's position 0.
+     - logic testbench, which measures the line period, exposure and valid window
+   * - S5
+     - A stability bench that holds the share node at a fixed voltage loads the common-mode loop more than the real amplify phase, so it could pass a loop that misses 45 degrees.
+     - minor
+     - The share node is fed its DC level through 1 MOhm with its bottom-plate parasitic, so it floats at the crossover. The case held for the plan (crossover 9% higher with the node floating) but moved the margin by only 0.2 to 0.4 degrees, because the loop has a single dominant pole.
+     - stability bench, which prints the margin with the share node floating (the row) and held (for comparison)

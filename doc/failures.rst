@@ -27,3 +27,25 @@ Hold error after a cold start
 -----------------------------
 
 The sample-and-hold bench first read 3.6 mV too high at ss_hot. It started with both bottom plates near 0.1 V, so RD2 shared C2 with the column while the 3 uA source was still pulling the column up, and the undecoupled V_CMI string, kicked by 110 mV through C2, dragged C1's floating bottom plate. The bench now takes a dark read with zero held before the exposure, as a previous line leaves the plates, and V_CMI has its 1 pF decoupling. The error is -0.02 mV at ss_hot and within 0.45 mV at every corner.
+
+False offset in the first calibration read
+------------------------------------------
+
+The first whole-circuit run at tt calibrated to code 31 and then read -18 mV in the dark. The calibration read had sampled 22 mV of false offset. After power-up both bottom plates sit near V_CMI, so RD1 and then RD2 swung each of them by the whole column level, kicked V_CMI by tens of millivolts through the top plates, and V_CMI had not recovered (0.537 V at the end of RD1, 0.549 V at the end of RD2). The logic now brings both bottom plates to the column before the two samples, as a previous line leaves them, and gives the calibration RD2 the same 11 ticks as a normal read.
+
+The next run still calibrated to code 29 with 14 mV of false offset. The output common mode was still settling from the supply ramp (0.76 V at RD1, 0.88 V at RD2), and its drift drags V_CMI through the C_F pair between the two sampling edges. The dark read now waits 60 ticks after reset release instead of 20, and done rises at tick 192 (19.2 us, against the 40 us limit). The run after that kept code 15, the best code, and read 0.50 mV in the dark (startup bench, tt, schematic).
+
+Startup bench run time
+----------------------
+
+The startup bench first took 13.5 minutes a run at tt with reltol 1e-4, against an estimate of 2 minutes. Most of the time went into loading the matrix, because the circuit has about 450 transistors and the clocked CMFB and phase driver force about 2,000 time points a microsecond. With KLU and the default reltol the same run takes 5 minutes. The bench output is a difference of two sampled charges, and the calibrated dark read agrees with the offset seen at the same code during calibration within 0.01 mV, so the default tolerance was kept.
+
+Error lines missed by the ngspice runner
+---------------------------------------
+
+The runner's check for ngspice error lines used ``\b``, which is a backspace in a Tcl regular expression, not a word boundary. A failed ``let`` in the noise bench then showed up only as a missing figure. The pattern now uses ``\y``, and a test runs a deck with an unknown subcircuit and expects the run to fail.
+
+Differential ripple from the CMFB refresh
+-----------------------------------------
+
+The first settling run at tt never settled to 0.5 mV: a bright line's held output rippled by 15 mV peak to peak at the 10 MHz CMFB clock. Each ph2 connects a refresh capacitor (53 fF), charged to V_OCM - V_BCM, to each output, and with a differential signal on the outputs the two sides share different charges, a droop of about V_diff/2 times C_R over the output load that the OTA then restores with its 70 ns time constant. The phase driver now gates the CMFB clock with rst, so the refresh capacitors are switched only while the outputs are shorted and rest on V_OCM and V_BCM (ph1) through the amplify phase and the hold. The DC-equivalent network lost its switched-capacitor resistor between the outputs to match, and the differential loop gain at 1 kHz rose from 33 dB to 45 dB (stability bench, tt, schematic).

@@ -102,6 +102,11 @@ pair between the two sampling edges. With a 20-tick wait this left 14 mV of fals
 Done rises at tick 192 (19.2 us after reset release), and the first line then starts its exposure
 at tick 193.
 
+CMFB clock
+----------
+
+The phase driver makes the non-overlapping CMFB phases from clk only while rst is high, that is while the outputs are shorted. At every other time the refresh capacitors rest on V_OCM and V_BCM (ph1), so they never load the outputs differentially. A refresh at the 10 MHz clock during the amplify phase would ripple a 0.4 V output by about 15 mV peak to peak. Each line refreshes the common-mode level for 29 ticks, and the sense capacitors hold it through the hold.
+
 Reset
 -----
 

@@ -1,5 +1,6 @@
 namespace eval comparator {
-    namespace export crossing integration_time decision_flip
+    namespace export crossing integration_time decision_flip network offset_ramps offset
+    variable decision_delay 40e-9
 }
 
 # CROSSING TIME
@@ -127,4 +128,79 @@ proc comparator::value_at {times values time} {
         set previous_value $v
     }
     error "time $time is past the record"
+}
+
+# TEST NETWORK
+# The OTA outputs are sources behind a res_high_po of about its closed-loop output resistance,
+# loaded with their 0.5 pF, and reach the comparator through the crossbar (pol = 0).
+# Vsupply only reads the comparator's current.
+proc comparator::network {vdd inputs strobe_source} {
+    return [string map [list @VDD $vdd @INPUTS $inputs @STROBE $strobe_source] {
+Vdd vdd 0 @VDD
+@INPUTS
+XRP outp_src outp 0 sky130_fd_pr__res_high_po_0p35 l=3.5 mult=1
+XRN outn_src outn 0 sky130_fd_pr__res_high_po_0p35 l=3.5 mult=1
+XCP outp 0 sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1
+XCN outn 0 sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1
+XCB outp outn cinp cinn 0 vdd vdd 0 crossbar
+@STROBE
+Vsupply vdd vdd_cmp 0
+XCMP cinp cinn strobe cmp vdd_cmp 0 comparator
+XLOAD cmp 0 0 vdd vdd cmp_load sky130_fd_sc_hd__inv_1
+}]
+}
+
+# The strobe comes from a kit inv_2, as in the phase driver, at 10 MHz.
+proc comparator::strobe_source {vdd} {
+    return "Vs strobe_l 0 pulse($vdd 0 20n 1n 1n 49n 100n)\nXS strobe_l 0 0 vdd vdd strobe sky130_fd_sc_hd__inv_2"
+}
+
+proc comparator::deck {header netlist title body} {
+    return "$title\n.include $header\n.include $netlist\n$body\n.end\n"
+}
+
+# OFFSET RAMP
+# The input difference ramps from one value to another over the given number of strobes and the
+# decision flip is returned in volts. The difference is read at the sources, because the comparator
+# kicks its own inputs at every strobe edge.
+proc comparator::ramp {folder header netlist vdd name from to strobes} {
+    variable decision_delay
+    set half [expr {$vdd / 2.0}]
+    set start 0.2e-6
+    set end [expr {$start + $strobes * 100e-9}]
+    set low [expr {$half + $from / 2.0}]
+    set high [expr {$half + $to / 2.0}]
+    set low_n [expr {$half - $from / 2.0}]
+    set high_n [expr {$half - $to / 2.0}]
+    set inputs "Vp outp_src 0 pwl(0 $low $start $low $end $high)\nVn outn_src 0 pwl(0 $low_n $start $low_n $end $high_n)"
+    set body [network $vdd $inputs [strobe_source $vdd]]
+
+    # A 0.1 ns step is needed to follow the drains through the decision.
+    append body "
+.control
+set num_threads=1
+tran 0.1n $end 0 0.1n
+let difference = v(outp_src) - v(outn_src)
+wrdata [file join $folder $name.txt] v(strobe) difference v(cmp)
+.endc"
+    spice::run $folder $name [deck $header $netlist "* comparator offset ramp" $body]
+    set direction [expr {$to > $from ? "rise" : "fall"}]
+    return [decision_flip [spice::table [file join $folder $name.txt]] $vdd $decision_delay $direction]
+}
+
+# OFFSET
+# A coarse rising ramp over +-20 mV finds the offset, then fine ramps upward and downward through it
+# show whether the held decision leans on the next one. The netlist must hold the comparator, the
+# crossbar and the kit inv_1 and inv_2. Returns {up down} in volts.
+proc comparator::offset_ramps {folder header netlist vdd} {
+    set coarse [ramp $folder $header $netlist $vdd offset_coarse -0.020 0.020 120]
+    set up [ramp $folder $header $netlist $vdd offset_up [expr {$coarse - 0.0015}] [expr {$coarse + 0.0015}] 100]
+    set down [ramp $folder $header $netlist $vdd offset_down [expr {$coarse + 0.0015}] [expr {$coarse - 0.0015}] 100]
+    return [list $up $down]
+}
+
+# Offset of one sample in mV, the mean of the upward and downward fine ramps.
+proc comparator::offset {folder header netlist vdd} {
+    lassign [offset_ramps $folder $header $netlist $vdd] up down
+    return [expr {($up + $down) / 2.0 * 1e3}]
 }

@@ -10,7 +10,7 @@ C {devices/ipin.sym} -500 -240 0 0 {name=p3 lab=strobe}
 C {devices/opin.sym} -500 -210 0 0 {name=p4 lab=cmp}
 C {devices/iopin.sym} -500 -180 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -500 -150 0 0 {name=p6 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=M1
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M1
 W=32
 L=1
 nf=8
@@ -21,15 +21,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 270 0 1 {name=l7 lab=di_p}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l8 lab=tail}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l9 lab=cinp}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l10 lab=vss}
-T {input pair, W 32 in 8 fingers L 1, area for about 1.9 mV pair offset sigma, weak inversion for gm/I} 70 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=M2
+T {input pair, W 32 in 8 fingers L 1, standard Vt for its lower mismatch per area, weak inversion for gm/I} 70 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M2
 W=32
 L=1
 nf=8
@@ -40,7 +40,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 270 0 1 {name=l11 lab=di_n}
@@ -261,3 +261,11 @@ T {wire estimate} 170 695 0 0 0.2 0.2 {}
 C {devices/parax_cap.sym} 300 700 0 0 {name=Cw5 gnd=vss value=2f}
 C {devices/lab_pin.sym} 300 690 0 0 {name=l61 lab=cmp}
 T {wire estimate} 320 695 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -600 400 0 0 {name=C3 model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -600 370 0 1 {name=l72 lab=cinp}
+C {devices/lab_pin.sym} -600 430 0 1 {name=l73 lab=strobe}
+T {W 2.5 L 2.5, the strobe's rise puts back the charge that the falling tail pulls from the gates, so the crossbar's switch mismatch sees no kick} -580 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -600 550 0 0 {name=C4 model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -600 520 0 1 {name=l74 lab=cinn}
+C {devices/lab_pin.sym} -600 580 0 1 {name=l75 lab=strobe}
+T {matched to C3} -580 550 0 0 0.2 0.2 {}

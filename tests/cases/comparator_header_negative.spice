@@ -1,0 +1,2 @@
+* stand-in header, offset -3.7 mV
+.param standin_offset=-3.7m

@@ -1,0 +1,2 @@
+* stand-in header, offset beyond the coarse ramp
+.param standin_offset=25m

@@ -1,0 +1,2 @@
+* stand-in header, offset +2.4 mV
+.param standin_offset=2.4m

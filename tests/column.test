@@ -15,7 +15,7 @@ test tick-later {ticks are 100 ns apart} -body {
 
 test line-start {the first read cycle begins 16 ticks after done} -body {
     list [column::line_start 0] [column::line_start 2]
-} -result {158 256}
+} -result {208 306}
 
 test deck-dark {a dark deck has no anode drive} -body {
     set deck [column::deck /root header.spice cells.spice logic 1.8 dark 1e-6 {v(outp)}]

@@ -107,4 +107,30 @@ test flip-garbled {a short row fails} -body {
     comparator::decision_flip {{0 0 0}} 1.8 40e-9
 } -returnCodes error -match glob -result {*need time*}
 
+# OFFSET OF ONE SAMPLE
+# Stand-ins that hold the difference at the strobe's rise and decide against a known offset.
+set cases [file join [file dirname [file normalize [info script]]] cases]
+set standin [file join $cases comparator_standin.spice]
+
+test offset-positive {a +2.4 mV stand-in reads +2.4 mV} -body {
+    set folder [makeDirectory offset_positive]
+    format %.2f [comparator::offset $folder [file join $cases comparator_header_positive.spice] $standin 1.8]
+} -result 2.40
+
+test offset-negative {a -3.7 mV stand-in reads -3.7 mV, up and down within 0.05 mV} -body {
+    set folder [makeDirectory offset_negative]
+    lassign [comparator::offset_ramps $folder [file join $cases comparator_header_negative.spice] $standin 1.8] up down
+    list [format %.2f [expr {($up + $down) / 2.0 * 1e3}]] [expr {abs($up - $down) < 0.05e-3}]
+} -result {-3.70 1}
+
+test offset-outside {an offset beyond the coarse ramp fails} -body {
+    set folder [makeDirectory offset_outside]
+    comparator::offset $folder [file join $cases comparator_header_outside.spice] $standin 1.8
+} -returnCodes error -match glob -result {*change 0 times*}
+
+test offset-missing-netlist {a missing netlist fails} -body {
+    set folder [makeDirectory offset_missing]
+    comparator::offset $folder [file join $cases comparator_header_positive.spice] [file join $cases comparator_nosuch.spice] 1.8
+} -returnCodes error -match glob -result {*}
+
 cleanupTests

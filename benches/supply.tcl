@@ -47,4 +47,9 @@ set lineEnd [dict get [lindex $found 0] hold_end]
 set reading [waveform::average $times $current $lineStart $lineEnd]
 puts "calibration_ua = [format %.3f [expr {1e6 * $calibration}]]"
 puts "read_line_ua = [format %.3f [expr {1e6 * $reading}]]"
-puts "idd_ua = [format %.3f [expr {1e6 * max($calibration, $reading)}]]"
+puts "analog_idd_ua = [format %.3f [expr {1e6 * max($calibration, $reading)}]]"
+
+# The logic runs in d_cosim and draws nothing here, so the whole current is not known yet.
+# The row's figure idd_ua is printed only once the routed logic is simulated beside the analog.
+puts stderr "supply: the logic's own current is not simulated, so idd_ua is not given"
+exit 1

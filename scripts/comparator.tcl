@@ -184,8 +184,17 @@ let difference = v(outp_src) - v(outn_src)
 wrdata [file join $folder $name.txt] v(strobe) difference v(cmp)
 .endc"
     spice::run $folder $name [deck $header $netlist "* comparator offset ramp" $body]
+
+    # The first strobe is dropped. Its inputs have not yet recovered from an earlier strobe's kick,
+    # so at ss_cold it can decide differently from every later one.
+    set rows {}
+    foreach row [spice::table [file join $folder $name.txt]] {
+        if {[lindex $row 0] >= 0.1e-6} {
+            lappend rows $row
+        }
+    }
     set direction [expr {$to > $from ? "rise" : "fall"}]
-    return [decision_flip [spice::table [file join $folder $name.txt]] $vdd $decision_delay $direction]
+    return [decision_flip $rows $vdd $decision_delay $direction]
 }
 
 # OFFSET

@@ -1,6 +1,8 @@
 package require tcltest 2
 namespace import tcltest::*
-source [file join [file dirname [file dirname [file normalize [info script]]]] scripts comparator.tcl]
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts spice.tcl]
+source [file join $root scripts comparator.tcl]
 
 # SIGNALS WITH KNOWN ANSWERS
 
@@ -109,19 +111,21 @@ test flip-garbled {a short row fails} -body {
 
 # OFFSET OF ONE SAMPLE
 # Stand-ins that hold the difference at the strobe's rise and decide against a known offset.
-set cases [file join [file dirname [file normalize [info script]]] cases]
+set cases [file join $root tests cases]
 set standin [file join $cases comparator_standin.spice]
 
-test offset-positive {a +2.4 mV stand-in reads +2.4 mV} -body {
+# The fine ramps step 0.03 mV per strobe.
+test offset-positive {a +2.4 mV stand-in reads +2.4 mV within a fine step} -body {
     set folder [makeDirectory offset_positive]
-    format %.2f [comparator::offset $folder [file join $cases comparator_header_positive.spice] $standin 1.8]
-} -result 2.40
+    set offset [comparator::offset $folder [file join $cases comparator_header_positive.spice] $standin 1.8]
+    expr {abs($offset - 2.4) < 0.03}
+} -result 1
 
 test offset-negative {a -3.7 mV stand-in reads -3.7 mV, up and down within 0.05 mV} -body {
     set folder [makeDirectory offset_negative]
     lassign [comparator::offset_ramps $folder [file join $cases comparator_header_negative.spice] $standin 1.8] up down
-    list [format %.2f [expr {($up + $down) / 2.0 * 1e3}]] [expr {abs($up - $down) < 0.05e-3}]
-} -result {-3.70 1}
+    list [expr {abs(($up + $down) / 2.0 + 3.7e-3) < 0.03e-3}] [expr {abs($up - $down) < 0.05e-3}]
+} -result {1 1}
 
 test offset-outside {an offset beyond the coarse ramp fails} -body {
     set folder [makeDirectory offset_outside]
@@ -131,6 +135,6 @@ test offset-outside {an offset beyond the coarse ramp fails} -body {
 test offset-missing-netlist {a missing netlist fails} -body {
     set folder [makeDirectory offset_missing]
     comparator::offset $folder [file join $cases comparator_header_positive.spice] [file join $cases comparator_nosuch.spice] 1.8
-} -returnCodes error -match glob -result {*}
+} -returnCodes error -match glob -result {*failed*}
 
 cleanupTests

@@ -49,3 +49,38 @@ Differential ripple from the CMFB refresh
 -----------------------------------------
 
 The first settling run at tt never settled to 0.5 mV: a bright line's held output rippled by 15 mV peak to peak at the 10 MHz CMFB clock. Each ph2 connects a refresh capacitor (53 fF), charged to V_OCM - V_BCM, to each output, and with a differential signal on the outputs the two sides share different charges, a droop of about V_diff/2 times C_R over the output load that the OTA then restores with its 70 ns time constant. The phase driver now gates the CMFB clock with rst, so the refresh capacitors are switched only while the outputs are shorted and rest on V_OCM and V_BCM (ph1) through the amplify phase and the hold. The DC-equivalent network lost its switched-capacitor resistor between the outputs to match, and the differential loop gain at 1 kHz rose from 33 dB to 45 dB (stability bench, tt, schematic).
+
+Trim DAC unit length
+--------------------
+
+A W 0.42 L 40 unit did not simulate, because the kit bins pfet_01v8 only up to L 20, and a single W 0.42 L 20 unit (64 nA) gave an output LSB near 2.7 mV. Each unit is now four W 0.42 L 17 devices in series (about 17 nA), which gives 1.08 mV at tt, 1.20 mV at ss_cold and 0.88 mV at ss_hot. The LSB is lowest at ss_hot, not at ss_cold, because the narrow units run high when cold, so the range is set at ss_hot (13.7 mV).
+
+Mirrors from longer copies of a unit
+------------------------------------
+
+A W 4 L 8 pfet on vbp gave far less than the 1 uA of the W 1 L 2 unit, the sinks then took less than the pair gave, and the folding nodes and outputs railed. Every current ratio is now made from identical units, and area is added as series-parallel arrays of units.
+
+OTA offset and its parts
+------------------------
+
+Folding sinks drawn as vbn units (W 1 L 2) had more mismatch than the input pair. The OTA now takes a local sink reference at twice the overdrive (W 2 L 16 units). Output common-mode spread over mismatch of 9 to 16 mV sigma broke the 20 mV common-mode check in one trim sample in six, from a tail drawn with m=10 (one mismatch draw), a single vbp diode and small reference arrays. With ten separate tail units, four vbp units and 4x4 reference arrays, the common-mode sigma is 3 mV and the output offset sigma fell from 4.2 to 3.1 mV (tt, 20 samples). This is still above the 2.8 mV budget, because the lvt pair alone gives about 3.1 mV at the output and a larger pair raises C_in and the noise gain with it. The trim range covers every sample with at least 6.4 mV to spare (trim bench, 30 samples a corner, comparator offset 0).
+
+DC equivalent of the CMFB
+-------------------------
+
+With a plain pull resistor from the common-mode sense to vss, the DC-equivalent network could only hold cmfb at a fixed fraction of the output common mode, so the OTA's common-mode error came out 2.7 times too large at ss_cold. The network now senses the common mode through large resistors and a kit nfet sink, trimmed in each bench so that it drops exactly V_OCM - V_BCM, the charge that the refresh capacitors hold. A transient of the real clocked CMFB agrees with it within 4 mV of common mode and 0.04 mV of offset at every corner.
+
+Comparator memory and speed
+---------------------------
+
+The first StrongARM read 2.8 to 7.2 mV of offset with mismatch off. The NAND latch holding cmp = 0 loaded its latch node differently from the other, so each decision leaned on the last. Kit inverters on both latch nodes then raced near zero input, because the StrongARM's metastable level sits at the inverter's threshold, and drew 15 to 30 uA. Both latch nodes now drive nor2_1 gates with tied inputs, whose lower threshold keeps set and reset low until one node has clearly fallen, into a NOR latch. Rising and falling ramps now agree within 0.02 mV. A 4/0.15 tail made the drains fall in 1 ns, too fast to integrate, and the tail is now W 0.42 L 1 in triode (T_int about 3 ns at tt).
+
+Comparator noise estimate
+-------------------------
+
+The first noise estimate read 21 to 25 mV, because its operating point held the strobe at 0.7 V, where the precharge pfets were strongly on, and T_int was 0.2 to 0.45 ns. The bench now holds the strobe at vdd with the pair's drains held at vdd by 0 V sources, takes the difference of the drain currents as the .noise output, and integrates the input-referred density to 1/(2 T_int). With 36 fF of MIM on each drain the estimate is 0.12 to 0.21 mV over the four corners (comparator bench, schematic).
+
+Netlisting that stopped without a message
+-----------------------------------------
+
+xschem exited with code 10 and no netlist for the crossbar and comparator. Their port instances were all iopin while the symbols declared some pins in or out, and the port type must match each symbol pin's direction.

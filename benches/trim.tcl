@@ -1,6 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts spice.tcl]
 source [file join $root scripts trim.tcl]
+source [file join $root scripts comparator.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
     if {![info exists env($name)]} {
@@ -9,12 +10,17 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
     }
 }
 
-# Comparator offset referred to the OTA outputs, in mV, as the first argument (default 0)
-set comparator_offset [expr {[llength $argv] ? [lindex $argv 0] : 0.0}]
+# COMPARATOR OFFSET
+# Measured on this sample's comparator and crossbar, whose draw is independent of the OTA's as
+# on silicon. It is referred to the OTA outputs, which are the comparator's inputs.
+if {[catch {comparator::offset_search $env(SIGNOFF_DIR) $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $env(SIGNOFF_VDD)} comparator_offset]} {
+    puts stderr "trim: $comparator_offset"
+    exit 1
+}
 
 # DECK
 # One run per sample keeps its mismatch draw over the 32 codes (alterparam and reset).
-# Cells: bias, ota, trim_dac and the kit inverter.
+# Cells: bias, ota, trim_dac, comparator, crossbar and the kit cells they use.
 set inverters {}
 for {set bit 0} {$bit < 5} {incr bit} {
     append inverters "vc$bit c$bit 0 '(floor(code/[expr {1 << $bit}])%2)*vdd'\n"

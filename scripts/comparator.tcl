@@ -213,3 +213,41 @@ proc comparator::offset {folder header netlist vdd} {
     lassign [offset_ramps $folder $header $netlist $vdd] up down
     return [expr {($up + $down) / 2.0 * 1e3}]
 }
+
+# OFFSET BY BISECTION
+# A shorter measure for benches that need one offset a sample: eight held input differences
+# between -16 and +16 mV, three strobes each, reading the third decision so that the first
+# strobe's missing kick plays no part. Each step keeps the sample's mismatch through alterparam
+# and reset. Returns the offset in mV, to within 0.13 mV; one at the end of the span fails.
+proc comparator::offset_search {folder header netlist vdd} {
+    set half [expr {$vdd / 2.0}]
+    set inputs "Vp outp_src 0 dc {$half + vdiff/2}\nVn outn_src 0 dc {$half - vdiff/2}"
+    set body ".param vdiff=0\n[network $vdd $inputs [strobe_source $vdd]]"
+    append body "
+.control
+set num_threads=1
+set low = -0.016
+set high = 0.016
+repeat 8
+  let middle = (\$low + \$high) / 2
+  set trial = \"\$&middle\"
+  alterparam vdiff = \$trial
+  reset
+  tran 0.1n 0.3u 0 0.1n
+  let decision = v(cmp)\[length(v(cmp)) - 1\]
+  if decision > $half
+    set high = \$trial
+  else
+    set low = \$trial
+  end
+end
+let found = (\$low + \$high) / 2
+echo \"comparator_offset_v = \$&found\"
+.endc"
+    set output [spice::run $folder offset_search [deck $header $netlist "* comparator offset search" $body]]
+    set offset [expr {1e3 * [spice::figure $output comparator_offset_v]}]
+    if {abs($offset) > 15.8} {
+        error "comparator offset search ended at the edge of its span ($offset mV)"
+    }
+    return $offset
+}

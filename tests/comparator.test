@@ -137,4 +137,26 @@ test offset-missing-netlist {a missing netlist fails} -body {
     comparator::offset $folder [file join $cases comparator_header_positive.spice] [file join $cases comparator_nosuch.spice] 1.8
 } -returnCodes error -match glob -result {*failed*}
 
+
+test search-positive {bisection finds a +2.4 mV stand-in within one step} -body {
+    set folder [makeDirectory search_positive]
+    set offset [comparator::offset_search $folder [file join $cases comparator_header_positive.spice] $standin 1.8]
+    expr {abs($offset - 2.4) < 0.13}
+} -result 1
+
+test search-negative {bisection finds a -3.7 mV stand-in, not its opposite} -body {
+    set folder [makeDirectory search_negative]
+    set offset [comparator::offset_search $folder [file join $cases comparator_header_negative.spice] $standin 1.8]
+    expr {abs($offset + 3.7) < 0.13}
+} -result 1
+
+test search-outside {an offset beyond the span fails} -body {
+    set folder [makeDirectory search_outside]
+    comparator::offset_search $folder [file join $cases comparator_header_outside.spice] $standin 1.8
+} -returnCodes error -match glob -result {*edge of its span*}
+
+test search-missing-netlist {a missing netlist fails} -body {
+    set folder [makeDirectory search_missing]
+    comparator::offset_search $folder [file join $cases comparator_header_positive.spice] [file join $cases comparator_nosuch.spice] 1.8
+} -returnCodes error -match glob -result {*include file*}
 cleanupTests

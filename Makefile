@@ -34,6 +34,7 @@ test: all
 sim: all
 	signoff sim signoff/satcol.toml startup --corner tt
 	tclsh scripts/plot_calibration.tcl build/signoff/satcol.sim.startup/spec/startup/tt build/plots/calibration.png
+	cp build/plots/calibration.png doc/calibration.png
 
 # xschem needs its own folder under HOME, and an empty HOME has none
 $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc

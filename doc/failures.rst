@@ -84,3 +84,13 @@ Netlisting that stopped without a message
 -----------------------------------------
 
 xschem exited with code 10 and no netlist for the crossbar and comparator. Their port instances were all iopin while the symbols declared some pins in or out, and the port type must match each symbol pin's direction.
+
+Settling at ss_cold (open)
+--------------------------
+
+The settling bench at ss_cold finds the held output of a bright line after a dark one 0.78 mV from that of a steady bright line, and a dark line after a bright one 0.53 mV from a steady dark line, so neither read settles to 0.5 mV within its line. The other corners settle in 3.41 us at worst. V_CMI at the two sampling edges of the dark-after-bright read sits 0.57 mV and 0.78 mV below its steady value, which accounts for 0.21 mV of that read's error, so the column itself has not settled either. This is the first recorded attempt on the row. The next candidates are a lower V_CMI Thevenin resistance, within the supply budget, and the column source's headroom at 1.62 V and -40 C, where the column reaches 1.32 V for an anode of 0.45 V.
+
+Comparator offset at ss_cold
+----------------------------
+
+With the crossbar's lvt switches at about 0.1 V of overdrive at ss_cold, the kick of the comparator's tail on the strobe edge took over 10 ns to recover through them, and their resistance mismatch turned the common kick into a differential error: 12.9 and 11.0 mV in two samples against a 1.5 mV budget. A 2.5 x 2.5 um MIM from the strobe to each input now cancels the tail's charge on the inputs, and the pair moved from nfet_01v8_lvt to nfet_01v8, whose mismatch coefficient is lower at the same area. Over 30 trim samples the offset sigma is 0.99 to 1.03 mV at tt, ss_hot and ff_hot but 1.79 mV at ss_cold, above the budget (first recorded attempt on the project's row). The input pair carries most of it, and a larger pair with the strobe capacitors scaled to its gate area is the next step.

@@ -91,8 +91,8 @@ Second review
    * - S3
      - No bench measured the comparator's offset, and a large one saturates one polarity of the search while residual_offset and pretrim_in_range still pass.
      - major
-     - The comparator bench measures the offset of every mismatch sample with slow rising and falling ramps.
-     - comparator bench; the trim bench's search takes a comparator offset, which is not yet measured in its own samples (open list)
+     - The comparator bench measures the offset with slow rising and falling ramps. The trim bench measures each sample's comparator and crossbar offset by bisection and runs both polarities of the search with it. The case held at ss_cold, where a crossbar kick gave 11 to 13 mV, and strobe-coupled capacitors on the comparator's inputs now cancel the kick.
+     - trim bench at every corner, with the project's row comparator_offset (sigma at most 1.5 mV), which is still missed at ss_cold (open list)
    * - S4
      - No pin or rule tells the user when the differential output is valid, or whether the exposure includes the read cycle.
      - major

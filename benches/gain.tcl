@@ -7,9 +7,8 @@ foreach script {spice waveform column reads measure} {
 
 set folder $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
-set logic [file join $root build rtl satcol_short]
-if {![file exists $logic]} {
-    puts stderr "gain: compiled logic $logic missing, run make"
+if {[catch {column::compiled_logic $root} logic]} {
+    puts stderr "gain: $logic"
     exit 1
 }
 
@@ -33,14 +32,8 @@ if {[catch {column::simulate $folder gain $deck $vectors} waves]} {
 set times [dict get $waves time]
 
 # READS
-set done [lindex [waveform::crossings $times [dict get $waves v(done)] [expr {0.5 * $vdd}] rise] 0]
-if {$done eq {}} {
-    puts stderr "gain: done never rose"
-    exit 1
-}
-set found [reads::find $waves $vdd $done]
-if {[llength $found] < [llength $levels]} {
-    puts stderr "gain: [llength $found] complete reads, [llength $levels] needed"
+if {[catch {reads::after_done $waves $vdd [llength $levels]} found]} {
+    puts stderr "gain: $found"
     exit 1
 }
 

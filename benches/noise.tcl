@@ -9,7 +9,7 @@
 #   V_CMI              its noise over 1 kHz to 1 GHz, sampled at the end of RD1 and of RD2
 
 set root [pwd]
-foreach script {spice noise} {
+foreach script {spice noise amplify} {
     source [file join $root scripts $script.tcl]
 }
 
@@ -24,19 +24,7 @@ $includes
 .include [file join $root benches dc_equivalent.spice]
 .include [file join $root benches amplify.spice]
 .control
-op
-set wshift = 1
-repeat 4
-  let drop = (v(outp)+v(outn))/2 - v(cmfb)
-  let wnew = \$wshift*(v(vocm)-v(vbcm))/drop
-  if wnew < 0.42
-    let wnew = 0.42
-  end
-  set wshift = \"\$&wnew\"
-  alterparam shift = \$wshift
-  reset
-  op
-end
+[amplify::level_shift]
 let icm_error = 1000*((v(xp)+v(xn))/2 - v(vcmi))
 let ocm_error = 1000*((v(outp)+v(outn))/2 - v(vocm))
 echo \"input_cm_error_mv = \$&icm_error\"

@@ -7,9 +7,8 @@ foreach script {spice waveform column reads measure} {
 
 set folder $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
-set logic [file join $root build rtl satcol_short]
-if {![file exists $logic]} {
-    puts stderr "settling: compiled logic $logic missing, run make"
+if {[catch {column::compiled_logic $root} logic]} {
+    puts stderr "settling: $logic"
     exit 1
 }
 
@@ -36,14 +35,8 @@ foreach positive [dict get $waves v(outp)] negative [dict get $waves v(outn)] {
     lappend difference [expr {$positive - $negative}]
 }
 
-set done [lindex [waveform::crossings $times [dict get $waves v(done)] [expr {0.5 * $vdd}] rise] 0]
-if {$done eq {}} {
-    puts stderr "settling: done never rose"
-    exit 1
-}
-set found [reads::find $waves $vdd $done]
-if {[llength $found] < [llength $levels]} {
-    puts stderr "settling: [llength $found] complete reads, [llength $levels] needed"
+if {[catch {reads::after_done $waves $vdd [llength $levels]} found]} {
+    puts stderr "settling: $found"
     exit 1
 }
 

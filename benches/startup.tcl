@@ -8,9 +8,8 @@ source [file join $root scripts column.tcl]
 
 set folder $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
-set logic [file join $root build rtl satcol_short]
-if {![file exists $logic]} {
-    puts stderr "startup: compiled logic $logic missing, run make"
+if {[catch {column::compiled_logic $root} logic]} {
+    puts stderr "startup: $logic"
     exit 1
 }
 

@@ -7,9 +7,8 @@ foreach script {spice waveform column reads} {
 
 set folder $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
-set logic [file join $root build rtl satcol_short]
-if {![file exists $logic]} {
-    puts stderr "supply: compiled logic $logic missing, run make"
+if {[catch {column::compiled_logic $root} logic]} {
+    puts stderr "supply: $logic"
     exit 1
 }
 

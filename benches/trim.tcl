@@ -2,6 +2,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts spice.tcl]
 source [file join $root scripts trim.tcl]
 source [file join $root scripts comparator.tcl]
+source [file join $root scripts amplify.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
     if {![info exists env($name)]} {
@@ -51,19 +52,7 @@ xdceq xp xn outp outn share cmfb vcmi vbn vdd 0 dc_equivalent shift={shift}
 
 .control
 * CMFB LEVEL SHIFT
-op
-set wshift = 1
-repeat 4
-  let drop = (v(outp)+v(outn))/2 - v(cmfb)
-  let wnew = \$wshift*(v(vocm)-v(vbcm))/drop
-  if wnew < 0.42
-    let wnew = 0.42
-  end
-  set wshift = \"\$&wnew\"
-  alterparam shift = \$wshift
-  reset
-  op
-end
+[amplify::level_shift]
 
 * COMMON MODES AT CODE 16
 let icm = (v(xp)+v(xn))/2

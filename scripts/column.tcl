@@ -9,6 +9,16 @@ namespace eval column {
     variable lineTicks 49      ;# EXPOSURE of the short build plus 19
 }
 
+# COMPILED LOGIC
+# The short build that every whole-column bench runs in d_cosim; make builds it.
+proc column::compiled_logic {root} {
+    set logic [file join $root build rtl satcol_short]
+    if {![file exists $logic]} {
+        error "compiled logic $logic missing, run make"
+    }
+    return $logic
+}
+
 # TICK TIMES
 # Tick 0 is the first rising edge that samples rst_n high, as the logic counts it.
 proc column::tick {number} {

@@ -36,6 +36,20 @@ proc reads::find {waves vdd after} {
     return $found
 }
 
+# READS AFTER CALIBRATION
+# The first count complete reads after done rises; fewer, or no done at all, fail.
+proc reads::after_done {waves vdd count} {
+    set done [lindex [waveform::crossings [dict get $waves time] [dict get $waves v(done)] [expr {0.5 * $vdd}] rise] 0]
+    if {$done eq {}} {
+        error "done never rose"
+    }
+    set found [reads::find $waves $vdd $done]
+    if {[llength $found] < $count} {
+        error "[llength $found] complete reads after done, $count needed"
+    }
+    return [lrange $found 0 [expr {$count - 1}]]
+}
+
 # HELD OUTPUT
 # Differential output in volts, averaged over the last 100 ns before the hold ends.
 proc reads::held {waves read} {

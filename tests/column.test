@@ -57,8 +57,24 @@ test reads-held {the held output is the difference, not either side} -body {
     list [reads::held [two_reads] [lindex $found 0]] [reads::held [two_reads] [lindex $found 1]]
 } -match near -result {0.003 0.005}
 
+test reads-after-done {reads are counted from done, and too few fail} -body {
+    set waves [two_reads]
+    dict set waves v(done) {0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1}
+    list [llength [reads::after_done $waves 1.0 1]] [catch {reads::after_done $waves 1.0 2} message] $message
+} -result {1 1 {1 complete reads after done, 2 needed}}
+
+test reads-no-done {a run where done never rises fails} -body {
+    set waves [two_reads]
+    dict set waves v(done) {0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0}
+    reads::after_done $waves 1.0 1
+} -returnCodes error -result {done never rose}
+
 test reads-missing {a waveform without the switch vectors fails} -body {
     reads::find [dict create time {0 1} v(outp) {0 0}] 1.0 0
 } -returnCodes error -match glob -result {*not known*}
+
+test logic-missing {a root without the compiled logic fails} -body {
+    column::compiled_logic /nonexistent
+} -returnCodes error -match glob -result {*missing, run make*}
 
 cleanupTests

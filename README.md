@@ -19,7 +19,39 @@ The pixel's photodiode works open circuit, so its anode settles to the logarithm
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists (no layout is drawn yet) and was made by `signoff run signoff/satcol.toml`, called by `.ci/run` in a fresh clone of commit a6b09a2 on 2026-12-20, in 29 minutes on 8 cores. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C) and ff_hot (1.98 V, 105 C). The verdict was SIGNOFF OPEN: every row that is not met stands in signoff/pending with its reason.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| gain from anode to differential output, anode 0 to 0.45 V | at least 0.75, at most 1 | 0.7967 | V/V | ss_hot | 0.7967 | 0.9472 | met on the schematic |
+| dark output noise, rms, .noise plus sampled kT/C of photodiode and hold capacitors | at most 0.8 | 0.6396 | mV | ff_hot | 0.4839 | 0.6396 | met on the schematic |
+| read cycle settled to 0.5 mV, 1 pF column line, 0.5 pF on each output | at most 4 |  | us |  |  |  | not measured |
+| supply current at typical | at most 60 |  | uA |  |  |  | not measured |
+| comparator input-referred noise, rms, estimated from .noise | at most 0.5 | 0.2215 | mV | ff_hot | 0.143 | 0.2215 | met on the schematic |
+| OTA differential loop phase margin in the amplify phase, real loads | at least 60 | 87.969 | deg | ff_hot | 87.969 | 88.602 | met on the schematic |
+| OTA common-mode loop phase margin through the switched-capacitor CMFB | at least 45 | 87.082 | deg | ff_hot | 87.082 | 87.649 | met on the schematic |
+| residual output offset after calibration, mean plus 3 sigma of 30 samples (transistor DC transfer, search on the model) | at most 2.5 | 1.2888 | mV | ss_cold, 3sigma of 30 samples | -0.56903 | 1.2888 | met on the schematic |
+| pre-trim offset inside the trim range, in every sample | at least 0 | 5.9765 | mV | ss_hot sample 9 | 5.9765 | 18.003 | met on the schematic |
+| pre-trim output offset, sigma of 30 samples (reported) | no limit | 3.3474 | mV | tt, sigma of 30 samples | 3.3186 | 3.3759 | measured on the schematic (stretch) |
+| trim step at the output, mean of 30 samples (reported) | no limit | 1.1021 | mV | tt, mean of 30 samples | 0.89847 | 1.2252 | measured on the schematic (stretch) |
+| calibration done after reset release at 10 MHz (transistors with logic) | at most 40 | 19.253 | us | ss_hot sample 2 | 19.253 | 19.253 | met on the schematic |
+| final code's offset minus the best code's (transistors with logic) | at most 1.5 | 1.0766 | mV | ss_cold sample 1 | 0 | 1.0766 | met on the schematic |
+| dark output offset after start-up calibration, typical | at most 2.5 | 0.5174 | mV | tt | 0.5174 | 0.5174 | met on the schematic |
+| dark output offset after start-up calibration, every corner, 3 mismatch samples | at most 2.5 | 2.1551 | mV | ss_cold sample 1 | 0.0368 | 2.1551 | met on the schematic |
+| model against transistors, response from 10 pA to 100 nA | at most 4 |  | mV |  |  |  | not measured |
+| response monotonic from 1 pA to 1 uA (model) | at least 0 |  | mV |  |  |  | not measured (stretch) |
+| self-checking bench failures | at most 0 |  |  |  |  |  | not measured |
+| outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| routing violations | at most 0 |  |  |  |  |  | not measured |
+| setup slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| hold slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| comparator offset with its crossbar, referred to the OTA outputs, sigma of 30 samples | at most 1.5 | 1.7902 | mV | ss_cold, sigma of 30 samples | 1.0021 | 1.7902 | missed on the schematic |
+
+Two rows have a bench but no figure in this run. The supply bench measures 43.3 uA for the analog at tt and withholds the row's figure, because the logic runs in d_cosim and draws no current there. The settling bench settles in 3.41 us at worst at tt, ss_hot and ff_hot, but at ss_cold a read after a change of level holds 0.53 to 0.78 mV away from a steady line and never settles to 0.5 mV. The rows that read "not measured" without a bench wait for the model, the logic bench and the flow, which are not built yet.
+
+The main function at work, from the startup bench at tt (written by `make sim`): the search in each comparator polarity, the kept code 15 and the dark read after done.
+
+![calibration at tt](doc/calibration.png)
 
 ## Use
 

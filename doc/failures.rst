@@ -88,7 +88,7 @@ xschem exited with code 10 and no netlist for the crossbar and comparator. Their
 Settling at ss_cold (open)
 --------------------------
 
-The settling bench at ss_cold finds the held output of a bright line after a dark one 0.78 mV from that of a steady bright line, and a dark line after a bright one 0.53 mV from a steady dark line, so neither read settles to 0.5 mV within its line. The other corners settle in 3.41 us at worst. V_CMI at the two sampling edges of the dark-after-bright read sits 0.57 mV and 0.78 mV below its steady value, which accounts for 0.21 mV of that read's error, so the column itself has not settled either. This is the first recorded attempt on the row. The next candidates are a lower V_CMI Thevenin resistance, within the supply budget, and the column source's headroom at 1.62 V and -40 C, where the column reaches 1.32 V for an anode of 0.45 V.
+The settling bench at ss_cold finds the held output of a bright line after a dark one 0.78 mV from that of a steady bright line, and a dark line after a bright one 0.53 mV from a steady dark line, so neither read settles to 0.5 mV within its line. The other corners settle in 3.41 us at worst. V_CMI at the two sampling edges of the dark-after-bright read sits 0.57 mV and 0.78 mV below its steady value, which accounts for 0.21 mV of that read's error. In the bright-after-dark read the anode itself is 0.34 mV higher at the end of RD1 than in the steady bright line, although both lines see the same drive and the same zero release. The likely cause is the column's step when RD1 connects C1 from the previous line's level, which reaches the floating anode through the follower's gate capacitance. A real pixel has no path to recover that charge, so the history of the line before matters more there than in this bench. This is the first recorded attempt on the row. The next candidates are a fixed level on the bottom plates before RD1, so that the column's step no longer depends on the line before, and a lower V_CMI Thevenin resistance within the supply budget.
 
 Comparator offset at ss_cold
 ----------------------------

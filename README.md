@@ -19,7 +19,7 @@ The pixel's photodiode works open circuit, so its anode settles to the logarithm
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet) and was made by `signoff run signoff/satcol.toml`, called by `.ci/run` in a fresh clone of commit a6b09a2 on 2026-12-20, in 29 minutes on 8 cores. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C) and ff_hot (1.98 V, 105 C). The verdict was SIGNOFF OPEN: every row that is not met stands in signoff/pending with its reason.
+Every figure below comes from the schematic netlists (no layout is drawn yet) and was made by `signoff run signoff/satcol.toml`, called by `.ci/run` in a fresh clone of commit 7b7183d on 2026-12-20, in 24 minutes on 8 cores. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C) and ff_hot (1.98 V, 105 C). The verdict was SIGNOFF OPEN: every row that is not met stands in signoff/pending with its reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -208,7 +208,7 @@ C {devices/lab_pin.sym} 820 -570 0 1 {name=l135 lab=zero}
 C {devices/lab_pin.sym} 820 -630 0 1 {name=l136 lab=vdd}
 C {devices/lab_pin.sym} 780 -600 0 0 {name=l137 lab=zl_b}
 C {devices/lab_pin.sym} 820 -600 0 1 {name=l138 lab=vdd}
-T {fast rise of zero} 870 -610 0 0 0.2 0.2 {}
+T {fast rise of zero, W 1 L 0.15 charges 0.2 pF in a few ns} 870 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -400 0 0 {name=MZN
 W=1
 L=0.15
@@ -227,7 +227,7 @@ C {devices/lab_pin.sym} 820 -430 0 1 {name=l139 lab=zero}
 C {devices/lab_pin.sym} 820 -370 0 1 {name=l140 lab=zs}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l141 lab=zl_b}
 C {devices/lab_pin.sym} 820 -400 0 1 {name=l142 lab=vss}
-T {switch of the starved pull-down} 870 -410 0 0 0.2 0.2 {}
+T {switch of the starved pull-down, W 1 L 0.15 so the L 8 source sets the current} 870 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -200 0 0 {name=MZS
 W=1
 L=8
@@ -269,7 +269,7 @@ C {devices/lab_pin.sym} 820 -30 0 1 {name=l149 lab=zero_b}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l150 lab=vss}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l151 lab=zl}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l152 lab=vss}
-T {fast fall of zero_b} 870 -10 0 0 0.2 0.2 {}
+T {fast fall of zero_b, W 1 L 0.15 discharges 0.2 pF in a few ns} 870 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=MBP
 W=1
 L=0.15
@@ -288,7 +288,7 @@ C {devices/lab_pin.sym} 820 230 0 1 {name=l153 lab=zero_b}
 C {devices/lab_pin.sym} 820 170 0 1 {name=l154 lab=bs}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l155 lab=zl}
 C {devices/lab_pin.sym} 820 200 0 1 {name=l156 lab=vdd}
-T {switch of the starved pull-up} 870 190 0 0 0.2 0.2 {}
+T {switch of the starved pull-up, W 1 L 0.15 so the L 8 mirror sets the current} 870 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=MBS
 W=1
 L=8
@@ -330,7 +330,7 @@ C {devices/lab_pin.sym} 820 630 0 1 {name=l163 lab=vbp_zero}
 C {devices/lab_pin.sym} 820 570 0 1 {name=l164 lab=vdd}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l165 lab=vbp_zero}
 C {devices/lab_pin.sym} 820 600 0 1 {name=l166 lab=vdd}
-T {diode of the pull-up mirror} 870 590 0 0 0.2 0.2 {}
+T {diode of the pull-up mirror, W 1 L 8 like MBS so the ramps match} 870 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=MPN
 W=1
 L=8

@@ -1277,29 +1277,4 @@ C {devices/lab_pin.sym} 1440 2340 0 0 {name=l262 lab=cmfb}
 C {devices/lab_pin.sym} 1480 2310 0 1 {name=l263 lab=vdd}
 C {devices/lab_pin.sym} 1480 2340 0 1 {name=l264 lab=vdd}
 T {top unit, same as the first} 1590 2330 0 0 0.2 0.2 {}
-T {WIRES} 1460 2500 0 0 0.25 0.25 {}
-C {devices/parax_cap.sym} 1460 2660 0 0 {name=CW1 gnd=vss value=5f}
-C {devices/lab_pin.sym} 1460 2650 0 0 {name=l265 lab=fold_p}
-T {wire estimate} 1590 2650 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1460 2820 0 0 {name=CW2 gnd=vss value=5f}
-C {devices/lab_pin.sym} 1460 2810 0 0 {name=l266 lab=fold_n}
-T {wire estimate} 1590 2810 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1460 2980 0 0 {name=CW3 gnd=vss value=10f}
-C {devices/lab_pin.sym} 1460 2970 0 0 {name=l267 lab=outp}
-T {wire estimate} 1590 2970 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1880 100 0 0 {name=CW4 gnd=vss value=10f}
-C {devices/lab_pin.sym} 1880 90 0 0 {name=l268 lab=outn}
-T {wire estimate} 2010 90 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1880 260 0 0 {name=CW5 gnd=vss value=5f}
-C {devices/lab_pin.sym} 1880 250 0 0 {name=l269 lab=xp}
-T {wire estimate} 2010 250 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1880 420 0 0 {name=CW6 gnd=vss value=5f}
-C {devices/lab_pin.sym} 1880 410 0 0 {name=l270 lab=xn}
-T {wire estimate} 2010 410 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1880 580 0 0 {name=CW7 gnd=vss value=5f}
-C {devices/lab_pin.sym} 1880 570 0 0 {name=l271 lab=cmfb}
-T {wire estimate} 2010 570 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1880 740 0 0 {name=CW8 gnd=vss value=3f}
-C {devices/lab_pin.sym} 1880 730 0 0 {name=l272 lab=tail}
-T {wire estimate} 2010 730 0 0 0.2 0.2 {}
 T {vbn is not used inside: the sinks run from their own W 2 L 16 reference for matching} 1880 900 0 0 0.25 0.25 {}

@@ -5,11 +5,13 @@ BUILD := build
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 RTL := $(wildcard rtl/*.sv)
+LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM_HOME := $(abspath $(BUILD)/home)
 
-.PHONY: all netlists logic sim test clean
+.PHONY: all netlists logic layout sim test crossings clean
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -25,6 +27,16 @@ $(BUILD)/rtl/satcol_short: $(RTL)
 	@mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -P satcol_cosim.EXPOSURE=30 -o $@ rtl/satcol_cosim.sv rtl/satcol_ctrl.sv
 
+# LAYOUT
+# Each script draws one block and writes its .mag and GDS into the folder it is run from.
+layout: $(LAYOUTS)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.log 2>&1 \
+	  || { tail -n 20 $*.log; exit 1; }
+	@test -s $@ || { echo "layout of $* wrote no GDS"; tail -n 20 $(BUILD)/layout/$*.log; exit 1; }
+
 # TESTS
 test: all
 	tclsh tests/all.tcl
@@ -35,6 +47,18 @@ sim: all
 	signoff sim signoff/satcol.toml startup --corner tt
 	tclsh scripts/plot_calibration.tcl build/signoff/satcol.sim.startup/spec/startup/tt build/plots/calibration.png
 	cp build/plots/calibration.png doc/calibration.png
+
+# CROSSINGS
+# Each block's shortest bench and one startup run at the range crossings that the corners miss,
+# recorded in doc/crossings.rst. Too long for CI.
+CROSSINGS := ss_cold,ff_low,ss_cold_rc_low,ff_hot_rc_high
+CROSSING_BENCHES := pixel pixel_release pixel_switch pixel_hold amp_cmfb logic_phase stability comparator trim_dac
+
+crossings: all
+	signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+	  --out build/crossings/blocks
+	signoff sim signoff/crossings/crossings.toml startup --corner $(CROSSINGS) --samples 0 \
+	  --out build/crossings/startup
 
 # xschem needs its own folder under HOME, and an empty HOME has none
 $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc

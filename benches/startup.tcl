@@ -99,3 +99,8 @@ puts "kept_offset_mv = [format %.4f $keptOffset]"
 puts "error_from_best_mv = [format %.4f $errorFromBest]"
 puts "dark_read_mv = [format %.4f $dark]"
 puts "residual_mv = [format %.4f [expr {abs($dark)}]]"
+
+# What a read adds to the offset that calibration settled on: the zeroing release and anything
+# that the calibration read stores differently from a normal read.
+puts "read_gap_mv = [format %.4f [expr {abs($dark - $keptOffset)}]]"
+puts "signed_read_gap_mv = [format %.4f [expr {$dark - $keptOffset}]]"

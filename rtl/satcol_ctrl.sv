@@ -1,7 +1,7 @@
 // Phase sequencer and trim search of the satcol column readout.
 
 module satcol_ctrl #(
-    parameter int EXPOSURE = 10000            // ticks from zero release to the end of RD1, at least 21
+    parameter int EXPOSURE = 10000            // ticks from zero release to the end of RD1, at least 24
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -15,7 +15,8 @@ module satcol_ctrl #(
     output logic       rst,
     output logic       pol,
     output logic       strobe,
-    output logic [4:0] trim,
+    output logic [4:0] trim,                  // kept code after done, trial code in the search
+    output logic [4:0] dac,                   // trim DAC drive
     output logic       done
 );
 
@@ -44,15 +45,15 @@ module satcol_ctrl #(
     localparam int TICK_DONE    = TICK_KEEP + 7;
 
     // READ CYCLE POSITIONS
-    localparam int LINE_TICKS   = EXPOSURE + 19;
+    localparam int LINE_TICKS   = EXPOSURE + 16;
     localparam int POSITION_BITS = $clog2(LINE_TICKS);
     localparam int POS_SHARE_OFF = 0;
     localparam int POS_RST_ON   = 1;
     localparam int POS_TOP_ON   = 2;
     localparam int POS_RD1_ON   = 3;
-    localparam int POS_RD1_OFF  = 15;
-    localparam int POS_ZERO_ON  = 16;
-    localparam int POS_RD2_ON   = 17;
+    localparam int POS_RD1_OFF  = 18;
+    localparam int POS_ZERO_ON  = 19;
+    localparam int POS_RD2_ON   = 20;
     localparam int POS_RD2_OFF  = 28;
     localparam int POS_TOP_OFF  = 29;
     localparam int POS_RST_OFF  = 30;
@@ -61,8 +62,8 @@ module satcol_ctrl #(
     localparam int POS_RS_ON    = 33;
     localparam int POS_ZERO_OFF = 34;
 
-    if (EXPOSURE < 21) begin : g_exposure_check
-        $error("EXPOSURE must be at least 21 ticks to leave a valid output window");
+    if (EXPOSURE < 24) begin : g_exposure_check
+        $error("EXPOSURE must be at least 24 ticks to leave a valid output window");
     end
 
     // RESET SYNCHRONIZER
@@ -102,6 +103,9 @@ module satcol_ctrl #(
     assign decided_bit  = (decided_slot >= 4'd5) ? 3'(decided_slot - 4'd5) : decided_slot[2:0];
     assign decided      = code | ((cmp ^ pol) ? (5'd16 >> decided_bit) : 5'd0);
 
+    logic [4:0] kept;
+    assign kept = 5'(({1'b0, code_straight} + {1'b0, decided} + 6'd1) >> 1);
+
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             calibrating   <= 1'b1;
@@ -119,6 +123,7 @@ module satcol_ctrl #(
             pol    <= 1'b0;
             strobe <= 1'b0;
             trim   <= 5'd16;
+            dac    <= 5'd16;
             done   <= 1'b0;
         end else if (calibrating) begin
             tick <= tick + 8'd1;
@@ -151,14 +156,17 @@ module satcol_ctrl #(
                 strobe <= 1'b0;
                 if (tick == TICK_KEEP) begin
                     code <= decided;
-                    trim <= 5'(({1'b0, code_straight} + {1'b0, decided} + 6'd1) >> 1);
+                    trim <= kept;
+                    dac  <= kept;
                 end else if (decided_bit == 3'd4) begin
                     code_straight <= decided;
                     code <= '0;
                     trim <= 5'd16;
+                    dac  <= 5'd16;
                 end else begin
                     code <= decided;
                     trim <= decided | (5'd8 >> decided_bit);
+                    dac  <= decided | (5'd8 >> decided_bit);
                 end
             end
 
@@ -175,9 +183,15 @@ module satcol_ctrl #(
             position <= (position == POSITION_BITS'(LINE_TICKS - 1)) ? '0 : position + 1'b1;
 
             // read cycle
+            // The DAC sits at code 16 while the short carries the OTA's output current, as it does in
+            // the calibration read, so every read stores the same residue on C_F as calibration did.
+            // The kept code returns once top has opened, when the charge on the inputs is fixed.
             case (position)
                 POSITION_BITS'(POS_SHARE_OFF): share <= 1'b0;
-                POSITION_BITS'(POS_RST_ON):    rst   <= 1'b1;
+                POSITION_BITS'(POS_RST_ON):    begin
+                    rst <= 1'b1;
+                    dac <= 5'd16;
+                end
                 POSITION_BITS'(POS_TOP_ON):    top   <= 1'b1;
                 POSITION_BITS'(POS_RD1_ON):    rd1   <= 1'b1;
                 POSITION_BITS'(POS_RD1_OFF):   rd1   <= 1'b0;
@@ -185,7 +199,10 @@ module satcol_ctrl #(
                 POSITION_BITS'(POS_RD2_ON):    rd2   <= 1'b1;
                 POSITION_BITS'(POS_RD2_OFF):   rd2   <= 1'b0;
                 POSITION_BITS'(POS_TOP_OFF):   top   <= 1'b0;
-                POSITION_BITS'(POS_RST_OFF):   rst   <= 1'b0;
+                POSITION_BITS'(POS_RST_OFF):   begin
+                    rst <= 1'b0;
+                    dac <= trim;
+                end
                 POSITION_BITS'(POS_SHARE_ON):  share <= 1'b1;
                 POSITION_BITS'(POS_RS_OFF):    rs    <= 1'b0;
                 POSITION_BITS'(POS_RS_ON):     rs    <= 1'b1;

@@ -132,17 +132,21 @@ proc comparator::value_at {times values time} {
 
 # TEST NETWORK
 # The OTA outputs are sources behind a res_high_po of about its closed-loop output resistance,
-# loaded with their 0.5 pF, and reach the comparator through the crossbar (pol = 0).
-# Vsupply only reads the comparator's current.
-proc comparator::network {vdd inputs strobe_source} {
-    return [string map [list @VDD $vdd @INPUTS $inputs @STROBE $strobe_source] {
+# loaded with their 0.5 pF, and reach the comparator through the crossbar, straight unless the
+# caller drives pol and pol_b itself. Vsupply only reads the comparator's current.
+proc comparator::network {vdd inputs strobe_source {polarity ""}} {
+    if {$polarity eq ""} {
+        set polarity "Vpol pol 0 0\nVpolb pol_b 0 $vdd"
+    }
+    return [string map [list @VDD $vdd @INPUTS $inputs @STROBE $strobe_source @POLARITY $polarity] {
 Vdd vdd 0 @VDD
 @INPUTS
+@POLARITY
 XRP outp_src outp 0 sky130_fd_pr__res_high_po_0p35 l=3.5 mult=1
 XRN outn_src outn 0 sky130_fd_pr__res_high_po_0p35 l=3.5 mult=1
 XCP outp 0 sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1
 XCN outn 0 sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1
-XCB outp outn cinp cinn 0 vdd vdd 0 crossbar
+XCB outp outn cinp cinn pol pol_b vdd 0 crossbar
 @STROBE
 Vsupply vdd vdd_cmp 0
 XCMP cinp cinn strobe cmp vdd_cmp 0 comparator
@@ -214,40 +218,54 @@ proc comparator::offset {folder header netlist vdd} {
     return [expr {($up + $down) / 2.0 * 1e3}]
 }
 
-# OFFSET BY BISECTION
-# A shorter measure for benches that need one offset a sample: eight held input differences
-# between -16 and +16 mV, three strobes each, reading the third decision so that the first
-# strobe's missing kick plays no part. Each step keeps the sample's mismatch through alterparam
-# and reset. Returns the offset in mV, to within 0.13 mV; one at the end of the span fails.
+# THRESHOLDS BY BISECTION
+# Eight held input differences between -16 and +16 mV, three strobes each, reading the third
+# decision so that the first strobe's missing kick plays no part. Both crossbar polarities run in
+# one deck, so they share the sample's mismatch draw (alterparam and reset keep it). Returns the
+# output difference V(outp) - V(outn) in mV at which the decision flips, straight and then crossed,
+# each to within 0.13 mV. With the comparator's own offset alone the two are equal and opposite,
+# and half their sum is the part that the mean of the two search codes does not cancel.
 proc comparator::offset_search {folder header netlist vdd} {
     set half [expr {$vdd / 2.0}]
     set inputs "Vp outp_src 0 dc {$half + vdiff/2}\nVn outn_src 0 dc {$half - vdiff/2}"
-    set body ".param vdiff=0\n[network $vdd $inputs [strobe_source $vdd]]"
+    set polarity "Vpol pol 0 dc {crossed*$vdd}\nVpolb pol_b 0 dc {(1-crossed)*$vdd}"
+    set body ".param vdiff=0 crossed=0\n[network $vdd $inputs [strobe_source $vdd] $polarity]"
     append body "
 .control
 set num_threads=1
-set low = -0.016
-set high = 0.016
-repeat 8
-  let middle = (\$low + \$high) / 2
-  set trial = \"\$&middle\"
-  alterparam vdiff = \$trial
-  reset
-  tran 0.1n 0.3u 0 0.1n
-  let decision = v(cmp)\[length(v(cmp)) - 1\]
-  if decision > $half
-    set high = \$trial
-  else
-    set low = \$trial
+foreach crossed 0 1
+  alterparam crossed = \$crossed
+  set low = -0.016
+  set high = 0.016
+  repeat 8
+    let middle = (\$low + \$high) / 2
+    set trial = \"\$&middle\"
+    alterparam vdiff = \$trial
+    reset
+    tran 0.1n 0.3u 0 0.1n
+    let decision = v(cmp)\[length(v(cmp)) - 1\]
+    let rising = decision gt $half
+    if \$crossed = 1
+      let rising = decision lt $half
+    end
+    if rising
+      set high = \$trial
+    else
+      set low = \$trial
+    end
   end
+  let found = (\$low + \$high) / 2
+  echo \"threshold_\$crossed = \$&found\"
 end
-let found = (\$low + \$high) / 2
-echo \"comparator_offset_v = \$&found\"
 .endc"
-    set output [spice::run $folder offset_search [deck $header $netlist "* comparator offset search" $body]]
-    set offset [expr {1e3 * [spice::figure $output comparator_offset_v]}]
-    if {abs($offset) > 15.8} {
-        error "comparator offset search ended at the edge of its span ($offset mV)"
+    set output [spice::run $folder offset_search [deck $header $netlist "* comparator thresholds in both polarities" $body]]
+    set thresholds {}
+    foreach crossed {0 1} {
+        set threshold [expr {1e3 * [spice::figure $output threshold_$crossed]}]
+        if {abs($threshold) > 15.8} {
+            error "comparator threshold search ended at the edge of its span ($threshold mV, crossed $crossed)"
+        }
+        lappend thresholds $threshold
     }
-    return $offset
+    return $thresholds
 }

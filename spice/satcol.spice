@@ -12,21 +12,29 @@ xpixel anode col zero zero_b rs_b vss pixel
 * READOUT
 xreadout col outp outn cmp ibias vbn
 + rd1 rd1_b rd2 rd2_b top top_b share share_b rst rst_b pol pol_b strobe
-+ trim0 trim1 trim2 trim3 trim4 t0_b t1_b t2_b t3_b t4_b ph1 ph1_b ph2 ph2_b vdd vss readout
++ dac0 dac1 dac2 dac3 dac4 dac0_b dac1_b dac2_b dac3_b dac4_b ph1 ph1_b ph2 ph2_b vdd vss readout
 
 * LOGIC
 * Bridges sit only between the d_cosim logic and kit standard cells, never between analog blocks.
 abridge_in [rst_n clk cmp] [logic_rst_n logic_clk logic_cmp] satcol_to_logic
 alogic [logic_rst_n logic_clk logic_cmp]
 + [logic_zero logic_rs logic_rd1 logic_rd2 logic_top logic_share logic_rst logic_pol logic_strobe
-+ logic_t4 logic_t3 logic_t2 logic_t1 logic_t0 logic_done] satcol_logic
++ logic_d4 logic_d3 logic_d2 logic_d1 logic_d0 logic_t4 logic_t3 logic_t2 logic_t1 logic_t0 logic_done] satcol_logic
 abridge_out [logic_zero logic_rs logic_rd1 logic_rd2 logic_top logic_share logic_rst logic_pol logic_strobe
-+ logic_t4 logic_t3 logic_t2 logic_t1 logic_t0 logic_done]
-+ [zero_l rs_l rd1_l rd2_l top_l share_l rst_l pol_l strobe_l t4_l t3_l t2_l t1_l t0_l done_l] satcol_from_logic
++ logic_d4 logic_d3 logic_d2 logic_d1 logic_d0 logic_t4 logic_t3 logic_t2 logic_t1 logic_t0 logic_done]
++ [zero_l rs_l rd1_l rd2_l top_l share_l rst_l pol_l strobe_l d4_l d3_l d2_l d1_l d0_l
++ t4_l t3_l t2_l t1_l t0_l done_l] satcol_from_logic
 
 * PHASES
-xphases clk zero_l rs_l rd1_l rd2_l top_l share_l rst_l pol_l strobe_l t4_l t3_l t2_l t1_l t0_l vbn
+xphases clk zero_l rs_l rd1_l rd2_l top_l share_l rst_l pol_l strobe_l d4_l d3_l d2_l d1_l d0_l vbn
 + zero zero_b rs_b rd1 rd1_b rd2 rd2_b top top_b share share_b rst rst_b pol pol_b strobe
-+ trim4 trim3 trim2 trim1 trim0 t4_b t3_b t2_b t1_b t0_b ph1 ph1_b ph2 ph2_b vdd vss phase_driver
++ dac4 dac3 dac2 dac1 dac0 dac4_b dac3_b dac2_b dac1_b dac0_b ph1 ph1_b ph2 ph2_b vdd vss phase_driver
+
+* OUTPUT PINS
 xdone done_l vss vss vdd vdd done sky130_fd_sc_hd__buf_2
+xtrim4 t4_l vss vss vdd vdd trim4 sky130_fd_sc_hd__buf_2
+xtrim3 t3_l vss vss vdd vdd trim3 sky130_fd_sc_hd__buf_2
+xtrim2 t2_l vss vss vdd vdd trim2 sky130_fd_sc_hd__buf_2
+xtrim1 t1_l vss vss vdd vdd trim1 sky130_fd_sc_hd__buf_2
+xtrim0 t0_l vss vss vdd vdd trim0 sky130_fd_sc_hd__buf_2
 .ends satcol

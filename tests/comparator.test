@@ -138,17 +138,23 @@ test offset-missing-netlist {a missing netlist fails} -body {
 } -returnCodes error -match glob -result {*failed*}
 
 
-test search-positive {bisection finds a +2.4 mV stand-in within one step} -body {
+test search-positive {bisection finds a +2.4 mV stand-in in both polarities within one step} -body {
     set folder [makeDirectory search_positive]
-    set offset [comparator::offset_search $folder [file join $cases comparator_header_positive.spice] $standin 1.8]
-    expr {abs($offset - 2.4) < 0.13}
-} -result 1
+    lassign [comparator::offset_search $folder [file join $cases comparator_header_positive.spice] $standin 1.8] straight crossed
+    list [expr {abs($straight - 2.4) < 0.13}] [expr {abs($crossed + 2.4) < 0.13}]
+} -result {1 1}
 
 test search-negative {bisection finds a -3.7 mV stand-in, not its opposite} -body {
     set folder [makeDirectory search_negative]
-    set offset [comparator::offset_search $folder [file join $cases comparator_header_negative.spice] $standin 1.8]
-    expr {abs($offset + 3.7) < 0.13}
-} -result 1
+    lassign [comparator::offset_search $folder [file join $cases comparator_header_negative.spice] $standin 1.8] straight crossed
+    list [expr {abs($straight + 3.7) < 0.13}] [expr {abs($crossed - 3.7) < 0.13}]
+} -result {1 1}
+
+test search-shifted {a 1 mV error in the crossed path moves only the crossed threshold} -body {
+    set folder [makeDirectory search_shifted]
+    lassign [comparator::offset_search $folder [file join $cases comparator_header_shifted.spice] $standin 1.8] straight crossed
+    list [expr {abs($straight - 2.4) < 0.13}] [expr {abs($crossed + 1.4) < 0.13}]
+} -result {1 1}
 
 test search-outside {an offset beyond the span fails} -body {
     set folder [makeDirectory search_outside]

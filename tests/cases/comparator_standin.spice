@@ -8,9 +8,10 @@ Bcmp cmp vss v = v(held) > standin_offset ? v(vdd) : 0
 .model track sw vt=0.9 vh=0.01 ron=100 roff=1e12
 .ends comparator
 
+* The crossed path adds standin_shift to cinp, a path error that the two polarities do not cancel.
 .subckt crossbar outp outn cinp cinn pol pol_b vdd vss
-Rp outp cinp 100
-Rn outn cinn 100
+Bp cinp vss v = v(pol) > 0.9 ? v(outn) + standin_shift : v(outp)
+Bn cinn vss v = v(pol) > 0.9 ? v(outp) : v(outn)
 .ends crossbar
 
 .subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y

@@ -5,28 +5,28 @@
 module satcol_ctrl_tb;
 
     parameter int EXPOSURE = 30;
-    localparam int LINE_TICKS = EXPOSURE + 19;
+    localparam int LINE_TICKS = EXPOSURE + 16;
     localparam int DONE_TICK = 192;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       cmp = 1'b0;
     logic       zero, rs, rd1, rd2, top, share, rst, pol, strobe, done;
-    logic [4:0] trim;
+    logic [4:0] trim, dac;
 
     satcol_ctrl #(.EXPOSURE(EXPOSURE)) dut (.*);
 
     always #50 clk = ~clk;
 
     // COMPARATOR MODEL
-    // The output difference is (crossing - trim) LSB, the comparator adds its own offset in LSB,
+    // The output difference is (crossing - dac) LSB, the comparator adds its own offset in LSB,
     // and the latch holds the decision until the next strobe.
     real crossing = 16.0;
     real offset = 0.0;
 
     always @(posedge strobe) begin
         real difference;
-        difference = crossing - trim;
+        difference = crossing - dac;
         #2 cmp = ((pol ? -difference : difference) + offset) > 0.0;
     end
 
@@ -61,10 +61,10 @@ module satcol_ctrl_tb;
             d  = at >= DONE_TICK;
         end else begin
             position = (34 + at - (DONE_TICK + 1)) % LINE_TICKS;
-            z  = position >= 16 && position < 34;
+            z  = position >= 19 && position < 34;
             r  = !(position == 32);
-            p1 = position >= 3 && position < 15;
-            p2 = position >= 17 && position < 28;
+            p1 = position >= 3 && position < 18;
+            p2 = position >= 20 && position < 28;
             t  = position >= 2 && position < 29;
             c  = position >= 1 && position < 30;
             s  = position >= 31;
@@ -105,9 +105,15 @@ module satcol_ctrl_tb;
     always @(posedge clk) begin
         #1;
         if (counting && tick >= 0) begin
-            if (((^{phase_bits, trim}) === 1'bx)) begin
+            if (((^{phase_bits, trim, dac}) === 1'bx)) begin
                 unknown_outputs++;
-                $display("FAIL tick %0d: unknown output %b %b", tick, phase_bits, trim);
+                $display("FAIL tick %0d: unknown output %b %b %b", tick, phase_bits, trim, dac);
+            end
+
+            // the short always stores its residue at code 16
+            if (dac !== (rst ? 5'd16 : trim)) begin
+                failures++;
+                $display("FAIL tick %0d: DAC at %0d with rst %b and trim %0d", tick, dac, rst, trim);
             end
             if (check_phases && phase_bits !== expected_phases(tick)) begin
                 failures++;
@@ -128,13 +134,13 @@ module satcol_ctrl_tb;
         counting = 0;
         tick = -1;
         #1;
-        if (((^{phase_bits, trim}) === 1'bx)) begin
+        if (((^{phase_bits, trim, dac}) === 1'bx)) begin
             unknown_outputs++;
-            $display("FAIL: unknown output in reset %b %b", phase_bits, trim);
+            $display("FAIL: unknown output in reset %b %b %b", phase_bits, trim, dac);
         end
-        if (phase_bits !== 10'b1000101000 || trim !== 5'd16) begin
+        if (phase_bits !== 10'b1000101000 || trim !== 5'd16 || dac !== 5'd16) begin
             failures++;
-            $display("FAIL: reset state %b trim %0d", phase_bits, trim);
+            $display("FAIL: reset state %b trim %0d dac %0d", phase_bits, trim, dac);
         end
         repeat (3) @(negedge clk);
         previous = phase_bits;
@@ -175,9 +181,9 @@ module satcol_ctrl_tb;
             if (last[4] && !share) begin
                 if (share_on >= 0) begin
                     window_ticks = tick - (share_on + 8);
-                    if (window_ticks != EXPOSURE - 20) begin
+                    if (window_ticks != EXPOSURE - 23) begin
                         failures++;
-                        $display("FAIL: valid window %0d ticks, expected %0d", window_ticks, EXPOSURE - 20);
+                        $display("FAIL: valid window %0d ticks, expected %0d", window_ticks, EXPOSURE - 23);
                     end
                 end
                 if (line_start >= 0 && tick - line_start != LINE_TICKS) begin

@@ -2,40 +2,11 @@ satcol ota: open-loop differential gain with the amplify-phase loads, DC-equival
 .include $ROOT/benches/dc_equivalent.spice
 
 * SUPPLY AND BIAS
-* The bias branches are those of the bias cell, written out here from kit devices so that
-* the row holds the drawn OTA alone. The trim DAC is left off the folding nodes.
+* The bias cell's netlist comes in as a model, so the row holds the drawn OTA alone.
+* The trim DAC is left off the folding nodes.
 vdd vdd 0 {vdd}
 iib vdd ibias 2u
-xbias ibias vbp vbpc vbn vbnc vbcm vocm vcmi vdd 0 ota_bias
-
-.subckt ota_bias ibias vbp vbpc vbn vbnc vbcm vocm vcmi vdd vss
-xin ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xpn vbp ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xpp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xnp vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-xnn vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-xcp vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-xcn vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 L=20 W=0.6 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=1
-xqn vbpc ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-xqp vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-
-* CMFB REFERENCE
-* Four parallel stacks of four sinks and two of two loads, as in the bias cell
-xm1 sm1 ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xm2 sm2 ibias sm1 vss sky130_fd_pr__nfet_01v8 L=2 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xm3 sm3 ibias sm2 vss sky130_fd_pr__nfet_01v8 L=2 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xm4 vbcm ibias sm3 vss sky130_fd_pr__nfet_01v8 L=2 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xr1 rm1 vbcm vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=3.9 ad=1.131 as=1.131 pd=8.38 ps=8.38 m=2
-xr2 vbcm vbcm rm1 vdd sky130_fd_pr__pfet_01v8 L=4 W=3.9 ad=1.131 as=1.131 pd=8.38 ps=8.38 m=2
-
-* COMMON-MODE REFERENCES
-xci1 vcmi vdd vss sky130_fd_pr__res_high_po_0p35 L=147 mult=1 m=1
-xci2 vss vcmi vss sky130_fd_pr__res_high_po_0p35 L=63 mult=1 m=1
-xcc1 vcmi vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
-xco1 vocm vdd vss sky130_fd_pr__res_high_po_0p35 L=896 mult=1 m=1
-xco2 vss vocm vss sky130_fd_pr__res_high_po_0p35 L=896 mult=1 m=1
-xcc2 vocm vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
-.ends ota_bias
+xbias ibias vbp vbpc vbn vbnc vbcm vocm vcmi vdd 0 bias
 
 * OTA
 xota xp xn outp outn fold_p fold_n cmfb vbp vbpc vbn vbnc vdd 0 ota

@@ -94,3 +94,38 @@ Comparator offset at ss_cold
 ----------------------------
 
 With the crossbar's lvt switches at about 0.1 V of overdrive at ss_cold, the kick of the comparator's tail on the strobe edge took over 10 ns to recover through them, and their resistance mismatch turned the common kick into a differential error: 12.9 and 11.0 mV in two samples against a 1.5 mV budget. A 2.5 x 2.5 um MIM from the strobe to each input now cancels the tail's charge on the inputs, and the pair moved from nfet_01v8_lvt to nfet_01v8, whose mismatch coefficient is lower at the same area. Over 30 trim samples the offset sigma is 0.99 to 1.03 mV at tt, ss_hot and ff_hot but 1.79 mV at ss_cold, above the budget (first recorded attempt on the project's row). The input pair carries most of it, and a larger pair with the strobe capacitors scaled to its gate area is the next step.
+
+Trim DAC dummy-row vias
+-----------------------
+
+The first drawn trim DAC failed Magic's full rules with 16 via1 errors (via.5a, via.4a). In each dummy row the via that ties the gate line to the vdd bus is 0.26 um tall on a 0.23 um metal1 line, so at its top and bottom edges metal1 overlapped it in neither direction. Each of these vias now sits on a metal1 pad as wide as the bus, as the vbp and vbpc vias already did. DRC and LVS then passed (signoff run of signoff/trim_dac.toml).
+
+Schematic slip unseen by the DNL row
+------------------------------------
+
+The first planted fault for the trim DAC moved the last bit 3 unit onto the bit 2 line in the schematic, and the DNL row still passed at every corner. With the layout key set the row simulates the extracted layout, which the schematic does not change, so only LVS sees such a slip. The DAC's planted fault is now an off-by-one in the layout script's dummy test, which leaves bit 4 with 14 units and gives a DNL of 2.07 LSB at every corner.
+
+Kit device generators draw at the origin
+----------------------------------------
+
+The first OTA layout script called the kit's sky130 device procedures after moving the box to each device's place, and Magic's full rules reported 1,637 errors, because the drawing routine resets the box to 0, 0 and every device lay on the others. Each device size is now drawn once into its own cell and placed as an instance, and the layout has no DRC error in the KLayout deck or in Magic's full rules (signoff run of signoff/ota.toml).
+
+Unbalanced folding-node and input wiring
+----------------------------------------
+
+The first OTA extraction that matched the schematic gave fold_p 43 fF to vbs against 20 fF for fold_n, because the fold_p track ran next to the gate track in every sink row, and xp 25.6 fF of wire against 19.6 fF for xn. The middle sink rows, the second pair row and the second row of top sources now swap their two drain tracks, and every xp pad lies above its unit and every xn pad below. The extraction now gives fold_p and fold_n 116 and 115 fF, and xp and xn 23.4 and 23.7 fF (signoff extract of signoff/ota.toml).
+
+Open-loop gain through the loop probes
+--------------------------------------
+
+The first OTA gain bench took the ratio of the OTA's output to its input while the loop probes of the amplify network drove the outputs. It read 78 dB at 100 Hz and stayed near 47 dB up to 100 MHz, because the probe voltage sits between the OTA output and the network. The bench now opens the loop at the OTA inputs, which sit on V_CMI and take the test signal in antiphase, and keeps the feedback network and loads on the outputs: 49.3 dB and 7.1 MHz unity gain at tt (ota_gain bench, extracted layout).
+
+OTA row held on schematics
+--------------------------
+
+With the bias cell and the trim DAC listed as cells of the OTA's configuration, sign-off judged its row as met on the schematic only and failed it, because neither cell has a layout there. The bench now takes the bias cell's netlist as an included model and leaves the trim DAC off the folding nodes, so the row holds the drawn OTA alone (signoff run of signoff/ota.toml).
+
+Planted layout fault that no longer applied
+-------------------------------------------
+
+After the pair's loop was rewritten with a drain track per row, the OTA's planted fault no longer applied and the faults check ended in an error instead of a catch. The patch was made again from the current script, and LVS now catches it (signoff run of signoff/ota.toml).

@@ -18,7 +18,7 @@ output. Positions are ticks from the line start.
 Position  Change               Purpose
 ========  ===================  ===========================================
 0         share low            hold ends, previous output no longer valid
-1         rst high             outputs shorted, C_F reset
+1         rst high             outputs shorted, C_F reset, DAC to code 16
 2         top high             top plates to V_CMI
 3         rd1 high             RD1 samples the exposed pixel (12 ticks)
 15        rd1 low              C1 charge fixed, exposure ends
@@ -26,7 +26,7 @@ Position  Change               Purpose
 17        rd2 high             RD2 samples the dark level (11 ticks)
 28        rd2 low              C2 charge fixed
 29        top low              both top plates open together
-30        rst low              feedback released
+30        rst low              feedback released, DAC back to the kept code
 31        share high           amplify starts
 32        rs low               row select edge with the anode shorted
 33        rs high              row selected again before the release
@@ -35,8 +35,13 @@ Position  Change               Purpose
 ========  ===================  ===========================================
 
 RD2 has 11 ticks rather than 8, because a dark line after a bright one kicks V_CMI when RD2
-closes. The read cycle from position 0 to a settled output (8 ticks of amplify) is 39 ticks
-(3.9 us), inside the 4 us that the specification allows.
+closes. The read cycle from position 0 to a settled output (8 ticks
+of amplify) is 39 ticks (3.9 us), inside the 4 us that the specification allows.
+
+The trim DAC drive is held at code 16 from position 1 to position 30, while the output short
+carries the OTA's output current. The differential voltage across the short is stored on C_F when
+top opens, and it depends on the code, so every read stores it at the same code as the calibration
+read. The ``trim`` pins keep the kept code throughout.
 
 The row stays selected from position 33 of one line through position 28 of the next, so the only
 select edges fall between RD2 and the zero release, while the photodiode is shorted. A floating

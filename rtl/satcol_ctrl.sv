@@ -1,7 +1,7 @@
 // Phase sequencer and trim search of the satcol column readout.
 
 module satcol_ctrl #(
-    parameter int EXPOSURE = 10000            // ticks from zero release to the end of RD1, at least 24
+    parameter int EXPOSURE = 10000            // ticks from zero release to the end of RD1, at least 21
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -45,15 +45,15 @@ module satcol_ctrl #(
     localparam int TICK_DONE    = TICK_KEEP + 7;
 
     // READ CYCLE POSITIONS
-    localparam int LINE_TICKS   = EXPOSURE + 16;
+    localparam int LINE_TICKS   = EXPOSURE + 19;
     localparam int POSITION_BITS = $clog2(LINE_TICKS);
     localparam int POS_SHARE_OFF = 0;
     localparam int POS_RST_ON   = 1;
     localparam int POS_TOP_ON   = 2;
     localparam int POS_RD1_ON   = 3;
-    localparam int POS_RD1_OFF  = 18;
-    localparam int POS_ZERO_ON  = 19;
-    localparam int POS_RD2_ON   = 20;
+    localparam int POS_RD1_OFF  = 15;
+    localparam int POS_ZERO_ON  = 16;
+    localparam int POS_RD2_ON   = 17;
     localparam int POS_RD2_OFF  = 28;
     localparam int POS_TOP_OFF  = 29;
     localparam int POS_RST_OFF  = 30;
@@ -62,8 +62,8 @@ module satcol_ctrl #(
     localparam int POS_RS_ON    = 33;
     localparam int POS_ZERO_OFF = 34;
 
-    if (EXPOSURE < 24) begin : g_exposure_check
-        $error("EXPOSURE must be at least 24 ticks to leave a valid output window");
+    if (EXPOSURE < 21) begin : g_exposure_check
+        $error("EXPOSURE must be at least 21 ticks to leave a valid output window");
     end
 
     // RESET SYNCHRONIZER

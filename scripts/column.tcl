@@ -6,7 +6,7 @@ namespace eval column {
     variable release 2e-6      ;# reset released, 1 us after the supply ramp
     variable ramp 1e-6         ;# supply ramp
     variable doneTick 192      ;# done rises, as the logic's calibration table gives
-    variable lineTicks 46      ;# EXPOSURE of the short build plus 16
+    variable lineTicks 49      ;# EXPOSURE of the short build plus 19
 }
 
 # COMPILED LOGIC

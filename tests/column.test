@@ -13,9 +13,9 @@ test tick-later {ticks are 100 ns apart} -body {
     expr {[column::tick 10] - [column::tick 0]}
 } -match near -result 1e-6
 
-test line-start {the first read cycle begins 13 ticks after done} -body {
+test line-start {the first read cycle begins 16 ticks after done} -body {
     list [column::line_start 0] [column::line_start 2]
-} -result {205 297}
+} -result {208 306}
 
 test deck-dark {a dark deck has no anode drive} -body {
     set deck [column::deck /root header.spice cells.spice logic 1.8 dark 1e-6 {v(outp)}]

@@ -28,11 +28,11 @@ proc run_bench {name exposure args} {
 }
 
 test logic-short {phase table, search and reset with a short exposure} -body {
-    regexp {line period 46 ticks, read cycle 39 ticks, valid window 7 ticks} [run_bench short 30]
+    regexp {line period 49 ticks, read cycle 39 ticks, valid window 10 ticks} [run_bench short 30]
 } -result 1
 
-test logic-default {default exposure, one line of 10016 ticks} -body {
-    regexp {line period 10016 ticks, read cycle 39 ticks, valid window 9977 ticks} [run_bench default 10000]
+test logic-default {default exposure, one line of 10019 ticks} -body {
+    regexp {line period 10019 ticks, read cycle 39 ticks, valid window 9980 ticks} [run_bench default 10000]
 } -result 1
 
 test logic-missing-cases {a missing case file fails} -body {
@@ -56,8 +56,8 @@ test logic-cosim-build {the d_cosim wrapper builds with a short exposure} -body 
 } -result 1
 
 test logic-exposure-floor {an exposure that leaves no valid window is refused} -body {
-    exec iverilog -g2012 -P satcol_cosim.EXPOSURE=23 -o [file join $work refused] \
+    exec iverilog -g2012 -P satcol_cosim.EXPOSURE=20 -o [file join $work refused] \
         [file join $root rtl satcol_cosim.sv] [file join $root rtl satcol_ctrl.sv]
-} -returnCodes error -match glob -result {*at least 24*}
+} -returnCodes error -match glob -result {*at least 21*}
 
 cleanupTests

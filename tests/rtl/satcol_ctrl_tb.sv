@@ -5,7 +5,7 @@
 module satcol_ctrl_tb;
 
     parameter int EXPOSURE = 30;
-    localparam int LINE_TICKS = EXPOSURE + 16;
+    localparam int LINE_TICKS = EXPOSURE + 19;
     localparam int DONE_TICK = 192;
 
     logic       clk = 1'b0;
@@ -61,10 +61,10 @@ module satcol_ctrl_tb;
             d  = at >= DONE_TICK;
         end else begin
             position = (34 + at - (DONE_TICK + 1)) % LINE_TICKS;
-            z  = position >= 19 && position < 34;
+            z  = position >= 16 && position < 34;
             r  = !(position == 32);
-            p1 = position >= 3 && position < 18;
-            p2 = position >= 20 && position < 28;
+            p1 = position >= 3 && position < 15;
+            p2 = position >= 17 && position < 28;
             t  = position >= 2 && position < 29;
             c  = position >= 1 && position < 30;
             s  = position >= 31;
@@ -181,9 +181,9 @@ module satcol_ctrl_tb;
             if (last[4] && !share) begin
                 if (share_on >= 0) begin
                     window_ticks = tick - (share_on + 8);
-                    if (window_ticks != EXPOSURE - 23) begin
+                    if (window_ticks != EXPOSURE - 20) begin
                         failures++;
-                        $display("FAIL: valid window %0d ticks, expected %0d", window_ticks, EXPOSURE - 23);
+                        $display("FAIL: valid window %0d ticks, expected %0d", window_ticks, EXPOSURE - 20);
                     end
                 end
                 if (line_start >= 0 && tick - line_start != LINE_TICKS) begin

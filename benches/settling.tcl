@@ -13,12 +13,14 @@ if {[catch {column::compiled_logic $root} logic]} {
 }
 
 # LINES
-# dark, dark, bright, bright, dark: the second line of each pair is the reference for the change into it
+# dark, dark, bright, bright, dark: the second line of each pair is the reference for the change into it.
+# The light changes at position 30, after the line's RD2 and while zero still shorts the anode,
+# because the photocurrent through the zeroing switch shows in the dark sample.
 set bright 0.45
 set levels [list 0 0 $bright $bright 0]
 set drive [list 0 0]
 for {set index 1} {$index < [llength $levels]} {incr index} {
-    set instant [column::tick [expr {[column::line_start [expr {$index - 1}]] + 20}]]
+    set instant [column::tick [expr {[column::line_start [expr {$index - 1}]] + 30}]]
     lappend drive [expr {$instant - 1e-9}] [lindex $drive end] $instant [lindex $levels $index]
 }
 set stop [expr {[column::tick [column::line_start [llength $levels]]] + 0.1e-6}]

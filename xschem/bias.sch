@@ -706,16 +706,16 @@ C {devices/lab_pin.sym} 1060 580 0 1 {name=l144 lab=vdd}
 T {unit of the 2 by 2 array} 1170 570 0 0 0.2 0.2 {}
 T {VCMI STRING} 1040 740 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1040 900 0 0 {name=R1
-L=14
+L=10.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1040 870 0 1 {name=l145 lab=vdd}
 C {devices/lab_pin.sym} 1040 930 0 1 {name=l146 lab=ci1}
 C {devices/lab_pin.sym} 1020 900 0 0 {name=l147 lab=vss}
-T {ten equal segments of L 14, tap at 0.3 VDD, 13 uA, 29 kOhm Thevenin, so the kick of a bottom plate recovers within RD1 at ss_cold} 1170 890 0 0 0.2 0.2 {}
+T {ten equal segments of L 10.5, tap at 0.3 VDD, 17 uA, 22 kOhm Thevenin, so that the kick of a bottom plate has died away at its sampling edge at ss_cold} 1170 890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1040 1060 0 0 {name=R2
-L=14
+L=10.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -724,7 +724,7 @@ C {devices/lab_pin.sym} 1040 1090 0 1 {name=l149 lab=ci2}
 C {devices/lab_pin.sym} 1020 1060 0 0 {name=l150 lab=vss}
 T {segment as the first} 1170 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1040 1220 0 0 {name=R3
-L=14
+L=10.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -733,7 +733,7 @@ C {devices/lab_pin.sym} 1040 1250 0 1 {name=l152 lab=ci3}
 C {devices/lab_pin.sym} 1020 1220 0 0 {name=l153 lab=vss}
 T {segment as the first} 1170 1210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1040 1380 0 0 {name=R4
-L=14
+L=10.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -742,7 +742,7 @@ C {devices/lab_pin.sym} 1040 1410 0 1 {name=l155 lab=ci4}
 C {devices/lab_pin.sym} 1020 1380 0 0 {name=l156 lab=vss}
 T {segment as the first} 1170 1370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1040 1540 0 0 {name=R5
-L=14
+L=10.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -751,7 +751,7 @@ C {devices/lab_pin.sym} 1040 1570 0 1 {name=l158 lab=ci5}
 C {devices/lab_pin.sym} 1020 1540 0 0 {name=l159 lab=vss}
 T {segment as the first} 1170 1530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1040 1700 0 0 {name=R6
-L=14
+L=10.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -760,7 +760,7 @@ C {devices/lab_pin.sym} 1040 1730 0 1 {name=l161 lab=ci6}
 C {devices/lab_pin.sym} 1020 1700 0 0 {name=l162 lab=vss}
 T {segment as the first} 1170 1690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1040 1860 0 0 {name=R7
-L=14
+L=10.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -769,7 +769,7 @@ C {devices/lab_pin.sym} 1040 1890 0 1 {name=l164 lab=vcmi}
 C {devices/lab_pin.sym} 1020 1860 0 0 {name=l165 lab=vss}
 T {segment as the first} 1170 1850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1040 2020 0 0 {name=R8
-L=14
+L=10.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -778,7 +778,7 @@ C {devices/lab_pin.sym} 1040 2050 0 1 {name=l167 lab=ci8}
 C {devices/lab_pin.sym} 1020 2020 0 0 {name=l168 lab=vss}
 T {segment as the first} 1170 2010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1040 2180 0 0 {name=R9
-L=14
+L=10.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -787,7 +787,7 @@ C {devices/lab_pin.sym} 1040 2210 0 1 {name=l170 lab=ci9}
 C {devices/lab_pin.sym} 1020 2180 0 0 {name=l171 lab=vss}
 T {segment as the first} 1170 2170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1040 2340 0 0 {name=R10
-L=14
+L=10.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan. They worked concrete cases through it by hand and reported only faults that they could show. A second review of the plan, also by reading alone, followed the first circuits, and its cases are S1 to S5. Every case was then run on the shortest simulation that shows it. The plan was fixed as the Fix column says, and no limit was eased.
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan. They worked concrete cases through it by hand and reported only faults that they could show. A second review of the plan, also by reading alone, followed the first circuits, and its cases are S1 to S5. A third review read the first whole circuit, with one case (C1) measured on the startup waveforms of a whole CI run, and its cases are C1 to C5. Every case was then run on the shortest simulation that shows it. The plan was fixed as the Fix column says, and no limit was eased.
 
 First review
 ------------
@@ -92,7 +92,7 @@ Second review
      - No bench measured the comparator's offset, and a large one saturates one polarity of the search while residual_offset and pretrim_in_range still pass.
      - major
      - The comparator bench measures the offset with slow rising and falling ramps. The trim bench measures each sample's comparator and crossbar offset by bisection and runs both polarities of the search with it. The case held at ss_cold, where a crossbar kick gave 11 to 13 mV, and strobe-coupled capacitors on the comparator's inputs now cancel the kick.
-     - trim bench at every corner, with the project's row comparator_offset (sigma at most 1.5 mV), which is still missed at ss_cold (open list)
+     - trim bench at every corner, with the project's row comparator_offset (sigma at most 1.5 mV), met at every corner since case C2 of the third review
    * - S4
      - No pin or rule tells the user when the differential output is valid, or whether the exposure includes the read cycle.
      - major
@@ -103,3 +103,74 @@ Second review
      - minor
      - The share node is fed its DC level through 1 MOhm with its bottom-plate parasitic, so it floats at the crossover. The case held for the plan (crossover 9% higher with the node floating) but moved the margin by only 0.2 to 0.4 degrees, because the loop has a single dominant pole.
      - stability bench, which prints the margin with the share node floating (the row) and held (for comparison)
+
+Review of the first whole circuit
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - C1
+     - While rst and top are high the OTA's output current, offset plus trim current, flows through the output short, and the voltage across it is stored on C_F when top opens. Calibration stored it at code 16 and every read at the kept code. At ss_cold it moved by 0.40 to 0.54 mV per code, so a sample 8 codes from 16 would read about 4 mV off, and the trim bench's DC network had no reset phase to see it.
+     - blocker
+     - The logic drives the DAC through its own output, ``dac``, which sits at code 16 from position 1 to position 30 of every read cycle, while the short is closed, and at the search or kept code otherwise. The ``trim`` pins keep the kept code. The trim bench adds a DC operating point of the reset configuration (real output short and top-plate switches, inputs on V_CMI) in the same run as the transfer, and adds its differential output at code 16 to every code of the transfer.
+     - logic testbench (``dac`` equals 16 whenever rst is high, every tick); startup bench row read_gap at every corner; at ss_cold on 8 samples with kept codes 9 to 18 the gap was 0.14 to 0.58 mV with no trend in the code (0.53 mV at code 9, where the old scheme gives about 3 mV); the trim bench prints reset_term_mv and reset_term_per_code_mv (0.45 to 0.47 mV per code at ss_cold)
+   * - C2
+     - The straight pass decides through crossbar gates 1 and 2 and the crossed pass through gates 3 and 4. The strobe kick times each path's on-resistance does not cancel in the mean of the two codes, and the trim bench used one threshold for both passes, so the term was zero by construction. At ss_cold the comparator offset sigma was 1.79 mV.
+     - major
+     - The trim bench measures the threshold in both polarities in one deck, so both share the sample's draw, and runs each pass with its own. Every crossbar switch is W 16 in 8 fingers (about 1 kOhm at ss_cold instead of 22 kOhm), and the strobe capacitors are W 2 L 2, which left the smallest uncancelled term. The comparator pair was not enlarged.
+     - trim bench at every corner, printing threshold_crossed_mv and crossbar_term_mv, half the sum of the two thresholds; rows comparator_offset and residual_offset. Over 30 samples the offset sigma is 0.96 to 0.98 mV and the term's sigma 0.02 to 0.12 mV (schematic crossbar and comparator)
+   * - C3
+     - Transient simulation is noiseless and the search on the DC transfer draws no noise. About 0.3 mV rms at each strobe flips the last decision of a pass in about 20% of searches, so about 3% of columns end two codes from the best.
+     - major
+     - The real-number model will draw comparator and OTA noise at each strobe and the sampled kT/C at each calibration, from fixed seeds, and residual_offset's search will run on it.
+     - not built yet: the model and its search stand in the open list
+   * - C4
+     - rst gated the CMFB clock with a plain gate, so rst falling 1.5 ns after a clock edge could leave a short ph2 pulse as the output short opens.
+     - minor
+     - The kit's latch clock gate sky130_fd_sc_hd__dlclkp_1, whose enable passes only while clk is low. The old gate gave a 0.32 ns ph2 pulse at ff_hot on the same bench.
+     - logic phase bench at every corner, with rst crossing the clock edges at eight offsets; rows cmfb_ph2_width (49.7 ns shortest) and cmfb_gap_rise, cmfb_gap_fall (at least 0.23 ns); planted fault that restores the plain gate
+   * - C5
+     - The residual budget had not been added up again from measured figures, and at ss_cold a one-code miss already takes 1.5 LSB of the 2.5 mV.
+     - major
+     - The budget below is written at ss_cold from measured terms, each with the bench that measures it. The reset-phase and crossbar terms are carried into residual_offset, the read-only terms into read_gap and the whole-circuit rows, and noise waits for the model.
+     - trim bench (residual_offset), startup bench (read_gap, function), pixel release bench
+
+Residual budget at ss_cold
+^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The LSB at ss_cold is about 1.24 mV at the output (trim bench, mean of 30 samples). Each term below is taken at the worst corner for the residual, with the bench that measures it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 45
+
+   * - Term
+     - Size
+     - Bench
+   * - best code, half an LSB
+     - 0.62 mV at most
+     - trim bench transfer
+   * - rounded mean one code from the best
+     - 1.24 mV more at most, about 30% of samples
+     - trim bench search, logic testbench
+   * - reset-phase term
+     - cancels, both phases store it at code 16
+     - trim bench (reset_term_mv), startup bench (read_gap)
+   * - crossbar term
+     - 0.053 mV sigma
+     - trim bench (crossbar_term_mv)
+   * - zeroing release and other read-only terms
+     - 0.14 to 0.58 mV, mean about 0.35 mV
+     - startup bench (read_gap), pixel release bench
+   * - noise at the strobes
+     - about 0.3 mV rms, not yet in a row
+     - comparator bench, OTA noise from .noise; the model will carry it
+
+The first four terms are in residual_offset, whose mean plus three sigma was 1.21 mV at ss_cold over 30 samples. A read adds the fifth, so a sample whose kept code misses by one can read up to about 2.4 mV, as sample 8 at ss_cold did (2.16 mV, row function). Noise is the term left for the model to close.

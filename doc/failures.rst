@@ -88,12 +88,18 @@ xschem exited with code 10 and no netlist for the crossbar and comparator. Their
 Settling at ss_cold (open)
 --------------------------
 
-The settling bench at ss_cold finds the held output of a bright line after a dark one 0.78 mV from that of a steady bright line, and a dark line after a bright one 0.53 mV from a steady dark line, so neither read settles to 0.5 mV within its line. The other corners settle in 3.41 us at worst. V_CMI at the two sampling edges of the dark-after-bright read sits 0.57 mV and 0.78 mV below its steady value, which accounts for 0.21 mV of that read's error. In the bright-after-dark read the anode itself is 0.34 mV higher at the end of RD1 than in the steady bright line, although both lines see the same drive and the same zero release. The likely cause is the column's step when RD1 connects C1 from the previous line's level, which reaches the floating anode through the follower's gate capacitance. A real pixel has no path to recover that charge, so the history of the line before matters more there than in this bench. This is the first recorded attempt on the row. The next candidates are a fixed level on the bottom plates before RD1, so that the column's step no longer depends on the line before, and a lower V_CMI Thevenin resistance within the supply budget.
+The settling bench at ss_cold finds the held output of a bright line after a dark one 0.78 mV from that of a steady bright line, and a dark line after a bright one 0.53 mV from a steady dark line, so neither read settles to 0.5 mV within its line. The other corners settle in 3.41 us at worst. Three attempts are recorded, each from one settling run at ss_cold.
+
+- First attempt, analysis only. V_CMI at the sampling edges of the reads after a change sits up to 0.8 mV from its steady value, and in the bright-after-dark read the anode itself is 0.33 mV higher at the end of RD1 than in the steady bright line. The column steps when RD1 connects C1 from the previous line's level, and the step reaches the anode through the follower's gate. While the column is below its level the follower is off and couples less, so the step leaves charge on the anode that the bench's 10 MOhm drive does not take away within RD1.
+- Second attempt, a stiffer V_CMI. Each bottom plate's kick loads V_CMI with about 5 pF of top plates, C_F and pair gates, so its 44 kOhm Thevenin resistance gave a time constant near 0.3 us and left about 1 mV at the end of RD1. With the string at 13 uA the errors fell to 0.64 and 0.40 mV (dark after bright then settled in 3.04 us), and at 17 uA (22 kOhm) to 0.50 and 0.26 mV. The string now draws 17 uA, and the analog supply at tt rose from 43.3 to 50.6 uA (supply bench).
+- Third attempt, a longer RD1. RD1 of 15 ticks with RD2 of 8 left the anode 0.10 mV high but V_CMI 0.9 mV low at the end of RD2, and the errors rose to 1.62 and 1.53 mV. RD1 of 14 with RD2 of 9 and the 17 uA string gave 0.66 and 0.53 mV. The timing is back to 12 and 11 ticks.
+
+The bench also changed the light at position 20, during RD2, so the photocurrent through the zeroing switch (0.07 mV on the anode) showed in some dark samples and not in others. It now changes the light at position 30, after RD2 and while zero still shorts the anode. With that correction the errors are 0.56 mV (bright after dark, never within 0.5 mV) and 0.32 mV (dark after bright, settled in 3.04 us). What remains is the anode's charge from the step at RD1 and about 0.2 mV that no printed node accounts for. A bottom-plate level fixed before RD1, so that the column's step no longer depends on the line before, needs a new switch and phase and is not built.
 
 Comparator offset at ss_cold
 ----------------------------
 
-With the crossbar's lvt switches at about 0.1 V of overdrive at ss_cold, the kick of the comparator's tail on the strobe edge took over 10 ns to recover through them, and their resistance mismatch turned the common kick into a differential error: 12.9 and 11.0 mV in two samples against a 1.5 mV budget. A 2.5 x 2.5 um MIM from the strobe to each input now cancels the tail's charge on the inputs, and the pair moved from nfet_01v8_lvt to nfet_01v8, whose mismatch coefficient is lower at the same area. Over 30 trim samples the offset sigma is 0.99 to 1.03 mV at tt, ss_hot and ff_hot but 1.79 mV at ss_cold, above the budget (first recorded attempt on the project's row). The input pair carries most of it, and a larger pair with the strobe capacitors scaled to its gate area is the next step.
+With the crossbar's lvt switches at about 0.1 V of overdrive at ss_cold, the kick of the comparator's tail on the strobe edge took over 10 ns to recover through them, and their resistance mismatch turned the common kick into a differential error: 12.9 and 11.0 mV in two samples against a 1.5 mV budget. A 2.5 x 2.5 um MIM from the strobe to each input now cancels the tail's charge on the inputs, and the pair moved from nfet_01v8_lvt to nfet_01v8, whose mismatch coefficient is lower at the same area. Over 30 trim samples the offset sigma is 0.99 to 1.03 mV at tt, ss_hot and ff_hot but 1.79 mV at ss_cold, above the budget (first recorded attempt on the project's row). The entry on the comparator offset through the crossbar gives the fix.
 
 Trim DAC dummy-row vias
 -----------------------
@@ -129,3 +135,18 @@ Planted layout fault that no longer applied
 -------------------------------------------
 
 After the pair's loop was rewritten with a drain track per row, the OTA's planted fault no longer applied and the faults check ended in an error instead of a catch. The patch was made again from the current script, and LVS now catches it (signoff run of signoff/ota.toml).
+
+Comparator offset through the crossbar at ss_cold
+-------------------------------------------------
+
+With the trim bench reading both crossbar polarities, the comparator offset sigma at ss_cold stayed at 1.79 mV over 30 samples, and half the sum of the two thresholds, which the mean of the two search codes does not cancel, reached -1.25 and +0.69 mV in the first samples. The crossbar's W 1 lvt switches sit near threshold at V_OCM at ss_cold, 22 kOhm for one gate against 2.2 kOhm at tt, so each path's resistance mismatch times the strobe kick left a differential error. Each switch is now W 16 in 8 fingers, about 1 kOhm at ss_cold. The strobe capacitors also over-compensated the kick, and W 2 L 2 in place of W 2.5 L 2.5 left the smallest uncancelled term in a sweep from W 1.5 to W 3. Over 30 samples the offset sigma is 0.96 to 0.98 mV at every corner and the uncancelled term's sigma 0.02 to 0.12 mV (trim bench, schematic). The input pair was not changed.
+
+Short ph2 pulse from the CMFB clock gate
+----------------------------------------
+
+The CMFB clock was gated by a NAND of clk and rst_l, and the logic moves rst_l about 1.5 ns after a clock edge, so a refresh could start or stop in the middle of a ph2 pulse. The phase bench, with rst_l crossing the clock edges at eight offsets, gave a 0.32 ns ph2 pulse at ff_hot and 0.66 ns at ss_cold, and at ss_cold one ph1 dip with no ph2. The gate is now the kit's latch clock gate sky130_fd_sc_hd__dlclkp_1, whose enable passes only while clk is low. The same bench gives 16 whole ph2 pulses, the shortest 49.7 ns, and gaps of at least 0.23 ns at ff_hot and 0.48 ns at ss_cold (logic_phase bench, schematic).
+
+Residue of the output short stored at the kept code
+---------------------------------------------------
+
+The dark read after calibration at ss_cold sample 1 was 2.16 mV while the offset that calibration settled on was 1.14 mV. While rst and top are high the OTA's differential output current, which the trim code sets, flows through the output short, and the voltage across it is stored on C_F when top opens. Calibration stored it at code 16, and every read at the kept code, 0.45 mV apart per code at ss_cold. The DAC now sits at code 16 whenever the short is closed, in reads as in calibration. On the same sample the dark read is 1.36 mV against 1.14 mV, and over 8 samples at ss_cold with kept codes 9 to 18 the read is 0.14 to 0.58 mV from the calibrated offset with no trend in the code (startup bench, schematic OTA and DAC).

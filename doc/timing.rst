@@ -110,7 +110,7 @@ at tick 193.
 CMFB clock
 ----------
 
-The phase driver makes the non-overlapping CMFB phases from clk only while rst is high, that is while the outputs are shorted. At every other time the refresh capacitors rest on V_OCM and V_BCM (ph1), so they never load the outputs differentially. A refresh at the 10 MHz clock during the amplify phase would ripple a 0.4 V output by about 15 mV peak to peak. Each line refreshes the common-mode level for 29 ticks, and the sense capacitors hold it through the hold.
+The phase driver makes the non-overlapping CMFB phases from clk only while rst is high, that is while the outputs are shorted. The kit's latch clock gate takes rst while clk is low, so a refresh starts and stops on whole ph2 pulses although rst moves about 1.5 ns after a clock edge. At every other time the refresh capacitors rest on V_OCM and V_BCM (ph1), so they never load the outputs differentially. A refresh at the 10 MHz clock during the amplify phase would ripple a 0.4 V output by about 15 mV peak to peak. Each line refreshes the common-mode level for 29 ticks, and the sense capacitors hold it through the hold.
 
 Reset
 -----

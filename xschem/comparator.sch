@@ -261,11 +261,12 @@ T {wire estimate} 170 695 0 0 0.2 0.2 {}
 C {devices/parax_cap.sym} 300 700 0 0 {name=Cw5 gnd=vss value=2f}
 C {devices/lab_pin.sym} 300 690 0 0 {name=l61 lab=cmp}
 T {wire estimate} 320 695 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -600 400 0 0 {name=C3 model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -600 400 0 0 {name=C3 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -600 370 0 1 {name=l72 lab=cinp}
 C {devices/lab_pin.sym} -600 430 0 1 {name=l73 lab=strobe}
-T {W 2.5 L 2.5, the strobe's rise puts back the charge that the falling tail pulls from the gates, so the crossbar's switch mismatch sees no kick} -580 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -600 550 0 0 {name=C4 model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
+T {W 2 L 2, the strobe's rise puts back the charge that the falling tail pulls from the gates.
+Sized for the least offset left after the two polarities, where W 1.5 and W 2.5 leave three and six times more at tt} -580 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -600 550 0 0 {name=C4 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -600 520 0 1 {name=l74 lab=cinn}
 C {devices/lab_pin.sym} -600 580 0 1 {name=l75 lab=strobe}
 T {matched to C3} -580 550 0 0 0.2 0.2 {}

@@ -130,14 +130,15 @@ C {sky130_stdcells/inv_2.sym} 200 160 0 0 {name=xs2 VGND=vss VNB=vss VPB=vdd VPW
 C {devices/lab_pin.sym} 160 160 0 0 {name=l97 lab=strobe_n}
 C {devices/lab_pin.sym} 240 160 0 1 {name=l98 lab=strobe}
 T {inv_2 for the comparator tail and precharge gates} 160 190 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand2_1.sym} 0 240 0 0 {name=xc0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} -60 220 0 0 {name=l99 lab=clk}
-C {devices/lab_pin.sym} -60 260 0 0 {name=l99b lab=rst_l}
-C {devices/lab_pin.sym} 60 240 0 1 {name=l100 lab=clk_b}
+C {sky130_stdcells/dlclkp_1.sym} 0 240 0 0 {name=xc0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} -90 230 0 0 {name=l99 lab=clk}
+C {devices/lab_pin.sym} -90 250 0 0 {name=l99b lab=rst_l}
+C {devices/lab_pin.sym} 90 230 0 1 {name=l100c lab=clk_g}
 T {CMFB refreshes only while rst shorts the outputs, parked in ph1 otherwise} -40 270 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 200 240 0 0 {name=xc1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 160 240 0 0 {name=l100b lab=clk_b}
-C {devices/lab_pin.sym} 240 240 0 1 {name=l100c lab=clk_g}
+T {latch clock gate, because rst_l arrives about 1.5 ns after a clock edge and a plain gate would cut ph2 short} -40 290 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 250 230 0 0 {name=xc1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 210 230 0 0 {name=l100b lab=clk_g}
+C {devices/lab_pin.sym} 290 230 0 1 {name=l100 lab=clk_b}
 C {sky130_stdcells/nor2_1.sym} 0 320 0 0 {name=xn1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} -60 300 0 0 {name=l101 lab=clk_g}
 C {devices/lab_pin.sym} -60 340 0 0 {name=l102 lab=ph2_d}

@@ -120,7 +120,7 @@ Review of the first whole circuit
      - While rst and top are high the OTA's output current, offset plus trim current, flows through the output short, and the voltage across it is stored on C_F when top opens. Calibration stored it at code 16 and every read at the kept code. At ss_cold it moved by 0.40 to 0.54 mV per code, so a sample 8 codes from 16 would read about 4 mV off, and the trim bench's DC network had no reset phase to see it.
      - blocker
      - The logic drives the DAC through its own output, ``dac``, which sits at code 16 from position 1 to position 30 of every read cycle, while the short is closed, and at the search or kept code otherwise. The ``trim`` pins keep the kept code. The trim bench adds a DC operating point of the reset configuration (real output short and top-plate switches, inputs on V_CMI) in the same run as the transfer, and adds its differential output at code 16 to every code of the transfer.
-     - logic testbench (``dac`` equals 16 whenever rst is high, every tick); startup bench row read_gap at every corner; at ss_cold on 8 samples with kept codes 9 to 18 the gap was 0.14 to 0.58 mV with no trend in the code (0.53 mV at code 9, where the old scheme gives about 3 mV); the trim bench prints reset_term_mv and reset_term_per_code_mv (0.45 to 0.47 mV per code at ss_cold)
+     - logic testbench (``dac`` equals 16 whenever rst is high, every tick); startup bench row read_gap at every corner; at ss_cold on 8 samples with kept codes 9 to 18 the gap was 0.14 to 0.58 mV with no trend in the code (0.53 mV at code 9, where the old scheme gives about 3 mV); the trim bench prints reset_term_mv and reset_term_per_code_mv (0.33 to 0.57 mV per code at ss_cold over 30 samples)
    * - C2
      - The straight pass decides through crossbar gates 1 and 2 and the crossed pass through gates 3 and 4. The strobe kick times each path's on-resistance does not cancel in the mean of the two codes, and the trim bench used one threshold for both passes, so the term was zero by construction. At ss_cold the comparator offset sigma was 1.79 mV.
      - major
@@ -145,7 +145,7 @@ Review of the first whole circuit
 Residual budget at ss_cold
 ^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-The LSB at ss_cold is about 1.24 mV at the output (trim bench, mean of 30 samples). Each term below is taken at the worst corner for the residual, with the bench that measures it.
+The LSB at ss_cold is 1.22 mV at the output (trim bench, mean of 30 samples), the largest of the four corners. Each term below is taken from the CI run of commit ff41f84, with the bench that measures it.
 
 .. list-table::
    :header-rows: 1
@@ -155,22 +155,22 @@ The LSB at ss_cold is about 1.24 mV at the output (trim bench, mean of 30 sample
      - Size
      - Bench
    * - best code, half an LSB
-     - 0.62 mV at most
+     - 0.61 mV at most
      - trim bench transfer
    * - rounded mean one code from the best
-     - 1.24 mV more at most, about 30% of samples
+     - 1.22 mV more at most, about 30% of samples
      - trim bench search, logic testbench
    * - reset-phase term
-     - cancels, both phases store it at code 16
+     - cancels, both phases store it at code 16 (it is -2.4 to +2.3 mV there, and moves 0.33 to 0.57 mV per code at ss_cold)
      - trim bench (reset_term_mv), startup bench (read_gap)
    * - crossbar term
-     - 0.053 mV sigma
+     - 0.052 mV sigma at ss_cold, 0.12 mV at ff_hot
      - trim bench (crossbar_term_mv)
    * - zeroing release and other read-only terms
-     - 0.14 to 0.58 mV, mean about 0.35 mV
+     - 0.16 to 0.42 mV at ss_cold, -0.91 to +0.22 mV at ff_hot
      - startup bench (read_gap), pixel release bench
    * - noise at the strobes
      - about 0.3 mV rms, not yet in a row
      - comparator bench, OTA noise from .noise; the model will carry it
 
-The first four terms are in residual_offset, whose mean plus three sigma was 1.21 mV at ss_cold over 30 samples. A read adds the fifth, so a sample whose kept code misses by one can read up to about 2.4 mV, as sample 8 at ss_cold did (2.16 mV, row function). Noise is the term left for the model to close.
+The first four terms are in residual_offset, whose mean plus three sigma was 1.21 mV at ss_cold over 30 samples. A read adds the fifth, with either sign. Over the 12 startup samples of that run the dark read after done was at most 1.43 mV (ss_cold sample 3, row function), but the worst sum of the terms above is about 2.4 mV, so a sample whose kept code misses by one and whose release pedestal is large has little margin. Noise is the term left for the model to close.

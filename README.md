@@ -21,7 +21,7 @@ The pixel's photodiode works open circuit, so its anode settles to the logarithm
 
 Every figure below comes from `signoff run signoff/satcol.toml`, called by `.ci/run` in a fresh clone of commit ff41f84 with an empty HOME on 2026-12-21, which took 80 minutes on 8 cores. The OTA and the trim DAC are simulated as their extracted layouts and every other block as its schematic, which signoff's status column calls "on the schematic". The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C) and ff_hot (1.98 V, 105 C).
 
-That run ended in SIGNOFF FAIL, for one reason outside the pending list: the gain bench had not finished after its 30 minutes at any corner while every core was busy, so the gain row has no figure there. The gain bench now has 60 minutes. Its figures below come from `signoff sim signoff/satcol.toml gain` at each corner on the same design, run alone after CI: @GAIN@
+That run ended in SIGNOFF FAIL, for one reason outside the pending list: the gain bench had not finished after its 30 minutes at any corner while every core was busy, so the gain row has no figure there. The gain bench now has 90 minutes. Run after CI by `signoff sim signoff/satcol.toml gain` on the same design, with four other runs beside it, it took 42 minutes at ss_hot and gave a step gain of 0.801 to 0.893 there (met, 0.75 to 1.0). At tt, ss_cold and ff_hot, run together in 41 minutes, it gave 0.824 to 0.945, 0.823 to 0.950 and 0.813 to 0.899, so the gain row is met at every corner from 0.801 to 0.950 (OTA and DAC extracted).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -82,7 +82,7 @@ CI aims at 30 minutes on 8 cores, and the run above took 80. Almost all of it is
 
 | Bench | Runs | Time a run with every core busy |
 |---|---|---|
-| gain (calibration, then ten read cycles) | 4 | over 30 minutes |
+| gain (calibration, then ten read cycles) | 4 | over 30 minutes (42 with five runs on the machine) |
 | settling (calibration, then five read cycles) | 4 | about 24 minutes |
 | startup (calibration, then one dark read) | 13 | about 15 minutes |
 | supply (calibration and a read cycle) | 1 | about 13 minutes |

@@ -150,3 +150,8 @@ Residue of the output short stored at the kept code
 ---------------------------------------------------
 
 The dark read after calibration at ss_cold sample 1 was 2.16 mV while the offset that calibration settled on was 1.14 mV. While rst and top are high the OTA's differential output current, which the trim code sets, flows through the output short, and the voltage across it is stored on C_F when top opens. Calibration stored it at code 16, and every read at the kept code, 0.45 mV apart per code at ss_cold. The DAC now sits at code 16 whenever the short is closed, in reads as in calibration. On the same sample the dark read is 1.36 mV against 1.14 mV, and over 8 samples at ss_cold with kept codes 9 to 18 the read is 0.14 to 0.58 mV from the calibrated offset with no trend in the code (startup bench, schematic OTA and DAC).
+
+Gain bench past its time limit
+------------------------------
+
+In the CI run of commit ff41f84 the gain bench had not finished after its 30 minutes at any corner, so the gain row had no figure and the sign-off failed. Its calibration and ten read cycles ran slower once the OTA and trim DAC were simulated as extracted layouts with every wiring capacitance, beside the wider crossbar, and every core was busy. The bench now has 90 minutes. Run after CI with five runs on the machine it took 41 to 42 minutes a corner and met the row, 0.801 to 0.950 (gain bench, OTA and DAC extracted).

@@ -1,0 +1,398 @@
+# Read lines, parameter fits and figures of the column model
+
+namespace eval model {
+    variable period 100e-9     ;# 10 MHz clock
+    variable firstEdge 50e-9   ;# first rising clock edge
+    variable lag 2e-9          ;# logic outputs move this long after an edge
+    variable firstRelease 82   ;# tick of the first zero release
+}
+
+# INPUT CHECKS
+proc model::numbers {name values} {
+    if {![llength $values]} {
+        error "$name is empty"
+    }
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "$name holds a value that is not a number: $value"
+        }
+    }
+}
+
+proc model::pairs {first second firstName secondName minimum} {
+    if {[llength $first] != [llength $second]} {
+        error "$firstName and $secondName differ in length ([llength $first] and [llength $second])"
+    }
+    if {[llength $first] < $minimum} {
+        error "$firstName needs at least $minimum points, got [llength $first]"
+    }
+    model::numbers $firstName $first
+    model::numbers $secondName $second
+}
+
+# TICK TIMES
+proc model::tick {number} {
+    variable period
+    variable firstEdge
+    return [expr {$firstEdge + $number * $period}]
+}
+
+# Tick of position number of the read cycle that ends exposure index. Line index is released at
+# position 34 of the line before it, and its RD1 ends at position 15, exactly exposure ticks later.
+proc model::position {index number exposure} {
+    variable firstRelease
+    return [expr {$firstRelease + $index * ($exposure + 19) + $exposure - 15 + $number}]
+}
+
+# LOGIC INPUT WAVES
+# changes is a list of tick and level pairs in time order, starting from level start. Each edge
+# leaves the tick after the logic's output delay and takes 1 ns, as the d_cosim bridge drives it.
+proc model::logic_wave {vdd start changes} {
+    variable lag
+    set points [list 0 [expr {$start * $vdd}]]
+    set level $start
+    foreach {number next} $changes {
+        if {$next == $level} {
+            error "logic wave repeats level $next at tick $number"
+        }
+        set begin [expr {[model::tick $number] + $lag}]
+        lappend points [format %.12g $begin] [expr {$level * $vdd}] \
+            [format %.12g [expr {$begin + 1e-9}]] [expr {$next * $vdd}]
+        set level $next
+    }
+    return $points
+}
+
+# CLOCK
+# bursts is a list of first and last ticks. The CMFB refreshes only while rst is high, so the
+# clock runs from the line start to the first edge after rst falls, where the latch clock gate
+# closes, and stops through each exposure and amplify phase.
+proc model::clock_wave {vdd bursts} {
+    variable period
+    set half [expr {$period / 2}]
+    set points [list 0 0]
+    foreach {first last} $bursts {
+        for {set number $first} {$number <= $last} {incr number} {
+            set rise [model::tick $number]
+            set fall [expr {$rise + $half}]
+            lappend points [format %.12g $rise] 0 [format %.12g [expr {$rise + 1e-9}]] $vdd \
+                [format %.12g $fall] $vdd [format %.12g [expr {$fall + 1e-9}]] 0
+        }
+    }
+    return $points
+}
+
+# LINE LEVELS
+# Each line's photocurrent or anode drive is set at position 30 of the line before it, after
+# RD2 and while zero still shorts the anode.
+proc model::line_wave {values exposure} {
+    variable lag
+    model::numbers "line levels" $values
+    set points [list 0 [lindex $values 0]]
+    for {set index 1} {$index < [llength $values]} {incr index} {
+        set begin [expr {[model::tick [model::position [expr {$index - 1}] 30 $exposure]] + $lag}]
+        lappend points [format %.12g $begin] [lindex $values $index-1] \
+            [format %.12g [expr {$begin + 1e-9}]] [lindex $values $index]
+    }
+    return $points
+}
+
+# TRANSISTOR READ LINES
+# One line for each level through the pixel, column and readout in transistors, with the phase
+# driver's logic inputs driven by the control logic's read cycle and the DAC at code 16. sensor
+# is "current" for photocurrents into the kit diode, or "anode" for anode levels driven through
+# 1 MOhm, which the diode's forward current pulls down at the top of the range. The bias settles
+# with the outputs shorted, and a dark read with zero held places both bottom plates, as
+# calibration leaves them, before the first release.
+proc model::read_deck {root header netlist vdd exposure sensor levels} {
+    variable firstRelease
+    model::numbers levels $levels
+    set count [llength $levels]
+    if {$exposure < 21} {
+        error "exposure of $exposure ticks leaves no valid output"
+    }
+
+    # phase changes: tick and level
+    set zero [list $firstRelease 0]
+    set rd1 {52 1 64 0}
+    set rd2 {51 1 58 0 65 1 76 0}
+    set top {77 0}
+    set rst {78 0}
+    set share {79 1}
+    set bursts {0 80}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend zero [model::position $index 16 $exposure] 1
+        if {$index < $count - 1} {
+            lappend zero [model::position $index 34 $exposure] 0
+        }
+        lappend rd1 [model::position $index 3 $exposure] 1 [model::position $index 15 $exposure] 0
+        lappend rd2 [model::position $index 17 $exposure] 1 [model::position $index 28 $exposure] 0
+        lappend top [model::position $index 2 $exposure] 1 [model::position $index 29 $exposure] 0
+        lappend rst [model::position $index 1 $exposure] 1 [model::position $index 30 $exposure] 0
+        lappend share [model::position $index 0 $exposure] 0 [model::position $index 31 $exposure] 1
+        lappend bursts [model::position $index 0 $exposure] [model::position $index 31 $exposure]
+    }
+    set changes [dict create zero [list 1 $zero] rs {0 {50 1}} rd1 [list 0 $rd1] rd2 [list 0 $rd2] \
+        top [list 1 $top] rst [list 1 $rst] share [list 0 $share]]
+
+    set lines {}
+    lappend lines "* satcol read lines at code 16" ".include $header" ".include $netlist"
+    lappend lines ".include [file join $root spice readout.spice]"
+
+    lappend lines "" "* SUPPLY AND BIAS"
+    lappend lines "vsupply supply 0 pwl(0 0 1u $vdd)" "rsupply supply vdd 2" "cdecouple vdd 0 100p"
+    lappend lines "ibias vdd ibias_source pwl(0 0 1u 2u)" "rbias ibias_source ibias 1k"
+
+    lappend lines "" "* LOGIC INPUTS"
+    foreach name {zero rs rd1 rd2 top rst share} {
+        lassign [dict get $changes $name] start list
+        lappend lines "v$name ${name}_source 0 pwl([join [model::logic_wave $vdd $start $list] { }])"
+        lappend lines "r$name ${name}_source ${name}_l 1k"
+    }
+    lappend lines "vclock clock_source 0 pwl([join [model::clock_wave $vdd $bursts] { }])"
+    lappend lines "rclock clock_source clk 100"
+    foreach name {pol strobe d3 d2 d1 d0} {
+        lappend lines "r$name ${name}_l 0 1k"
+    }
+    lappend lines "rd4 vdd d4_l 1k"
+
+    lappend lines "" "* SENSOR"
+    lappend lines "xsensor anode 0 sky130_fd_pr__diode_pd2nw_05v5 area=24.5 perim=19.8 rs_int=0"
+    switch -- $sensor {
+        current {
+            lappend lines "iphoto 0 anode pwl([join [model::line_wave $levels $exposure] { }])"
+        }
+        anode {
+            lappend lines "vanode anode_source 0 pwl([join [model::line_wave $levels $exposure] { }])"
+            lappend lines "ranode anode_source anode 1meg"
+        }
+        default {
+            error "sensor $sensor is neither current nor anode"
+        }
+    }
+
+    lappend lines "" "* PIXEL, READOUT AND PHASES"
+    lappend lines "xpixel anode col zero zero_b rs_b 0 pixel"
+    lappend lines "xreadout col outp outn cmp ibias vbn rd1 rd1_b rd2 rd2_b top top_b share share_b rst rst_b pol pol_b strobe"
+    lappend lines "+ dac0 dac1 dac2 dac3 dac4 dac0_b dac1_b dac2_b dac3_b dac4_b ph1 ph1_b ph2 ph2_b vdd 0 readout"
+    lappend lines "xphases clk zero_l rs_l rd1_l rd2_l top_l share_l rst_l pol_l strobe_l d4_l d3_l d2_l d1_l d0_l vbn"
+    lappend lines "+ zero zero_b rs_b rd1 rd1_b rd2 rd2_b top top_b share share_b rst rst_b pol pol_b strobe"
+    lappend lines "+ dac4 dac3 dac2 dac1 dac0 dac4_b dac3_b dac2_b dac1_b dac0_b ph1 ph1_b ph2 ph2_b vdd 0 phase_driver"
+
+    lappend lines "" "* LOADS"
+    lappend lines "ccolumn col 0 1p" "cloadp outp 0 0.5p" "cloadn outn 0 0.5p"
+
+    # Outputs just before position 40 of each line, 8 ticks into the amplify phase. With the clock
+    # stopped ngspice steps over the settled output, so the value is read at an instant.
+    set stop [model::tick [model::position [expr {$count - 1}] 41 $exposure]]
+    lappend lines "" ".options method=gear klu"
+    lappend lines ".control" "save v(outp) v(outn) v(anode) v(col)"
+    lappend lines "tran 10n [format %.12g $stop] 0 5u"
+    for {set index 0} {$index < $count} {incr index} {
+        set held [format %.12g [expr {[model::tick [model::position $index 40 $exposure]] - 5e-9}]]
+        set rd1End [format %.12g [model::tick [model::position $index 15 $exposure]]]
+        set rd2End [format %.12g [model::tick [model::position $index 28 $exposure]]]
+        lappend lines "meas tran outp_$index find v(outp) at=$held"
+        lappend lines "meas tran outn_$index find v(outn) at=$held"
+        foreach {name node} {anode_rd1 anode column_rd1 col} {
+            lappend lines "meas tran ${name}_$index find v($node) at=$rd1End"
+        }
+        foreach {name node} {anode_rd2 anode column_rd2 col} {
+            lappend lines "meas tran ${name}_$index find v($node) at=$rd2End"
+        }
+        lappend lines "let output_mv = 1000*(outp_$index - outn_$index)"
+        lappend lines "echo \"line $index \$&output_mv \$&anode_rd1_$index \$&anode_rd2_$index \$&column_rd1_$index \$&column_rd2_$index\""
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]
+}
+
+# LINES READ
+# ngspice prints "line index millivolts anode_rd1 anode_rd2 column_rd1 column_rd2" for each line,
+# and every line must be there.
+proc model::lines {output count} {
+    set found [dict create]
+    foreach line [split $output \n] {
+        if {![string match "line *" $line]} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 7} {
+            error "garbled transistor line: $line"
+        }
+        model::numbers "transistor line" [lrange $fields 1 end]
+        dict set found [lindex $fields 1] [lrange $fields 2 end]
+    }
+    set rows {}
+    for {set index 0} {$index < $count} {incr index} {
+        if {![dict exists $found $index]} {
+            error "transistor line $index missing"
+        }
+        lappend rows [dict get $found $index]
+    }
+    return $rows
+}
+
+# DIODE LAW
+# Least squares of ln I against V over the points from low to high amperes, so the law
+# I = I_s (exp(V / (n V_T)) - 1) gives I_s and n at the temperature of the sweep.
+proc model::diode_fit {voltages currents celsius low high} {
+    model::pairs $voltages $currents voltages currents 3
+    model::numbers temperature [list $celsius]
+    set thermal [expr {1.380649e-23 * ($celsius + 273.15) / 1.602176634e-19}]
+    set count 0
+    set sumV 0.0
+    set sumL 0.0
+    set sumVV 0.0
+    set sumVL 0.0
+    foreach volts $voltages amperes $currents {
+        if {$amperes < $low || $amperes > $high} continue
+        set logarithm [expr {log($amperes)}]
+        incr count
+        set sumV [expr {$sumV + $volts}]
+        set sumL [expr {$sumL + $logarithm}]
+        set sumVV [expr {$sumVV + $volts * $volts}]
+        set sumVL [expr {$sumVL + $volts * $logarithm}]
+    }
+    if {$count < 3} {
+        error "diode sweep has $count points between $low and $high A, 3 needed"
+    }
+    set spread [expr {$count * $sumVV - $sumV * $sumV}]
+    if {$spread <= 0} {
+        error "diode sweep points share one voltage"
+    }
+    set slope [expr {($count * $sumVL - $sumV * $sumL) / $spread}]
+    if {$slope <= 0} {
+        error "diode current falls with voltage"
+    }
+    set intercept [expr {($sumL - $slope * $sumV) / $count}]
+    return [dict create saturation [expr {exp($intercept)}] emission [expr {1.0 / ($slope * $thermal)}]]
+}
+
+# AMPLIFIER TABLE
+# inputs are column differences in volts (RD1 minus RD2) and outputs the differential outputs
+# they give. The pairs are sorted by input, and two equal inputs fail. The output at zero input,
+# found along the segment that holds zero or the nearest end segment, is the offset, and the
+# table returns without it as {offset inputs outputs}.
+proc model::amplifier_table {inputs outputs} {
+    model::pairs $inputs $outputs inputs outputs 2
+    set pairs [lsort -real -index 0 [lmap input $inputs output $outputs {list $input $output}]]
+    set inputs [lmap pair $pairs {lindex $pair 0}]
+    set outputs [lmap pair $pairs {lindex $pair 1}]
+    for {set index 1} {$index < [llength $inputs]} {incr index} {
+        if {[lindex $inputs $index] == [lindex $inputs $index-1]} {
+            error "amplifier table has two points at input [lindex $inputs $index]"
+        }
+    }
+    set segment 0
+    while {$segment < [llength $inputs] - 2 && [lindex $inputs $segment+1] < 0} {
+        incr segment
+    }
+    lassign [lrange $inputs $segment $segment+1] x0 x1
+    lassign [lrange $outputs $segment $segment+1] y0 y1
+    set offset [expr {$y0 - $x0 * ($y1 - $y0) / ($x1 - $x0)}]
+    set shifted {}
+    foreach output $outputs {
+        lappend shifted [expr {$output - $offset}]
+    }
+    return [list $offset $inputs $shifted]
+}
+
+# PARAMETER FILE
+# One "name value" line each, as the model's parameter package reads them. A table entry is
+# named name_index.
+proc model::parameter_text {values} {
+    set lines {}
+    dict for {name value} $values {
+        if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+            error "parameter name $name is not a plain identifier"
+        }
+        model::numbers $name [list $value]
+        lappend lines "$name [format %.10g $value]"
+    }
+    return [join $lines \n]\n
+}
+
+proc model::table_values {name values} {
+    model::numbers $name $values
+    set entries [dict create]
+    set index 0
+    foreach value $values {
+        dict set entries ${name}_$index $value
+        incr index
+    }
+    return $entries
+}
+
+# MODEL RESPONSES
+# The testbench prints "response current millivolts anode_rd1 anode_rd2" for each point, and
+# the currents, responses and RD1 anode levels return as three lists.
+proc model::responses {output} {
+    set currents {}
+    set millivolts {}
+    set anodes {}
+    foreach line [split $output \n] {
+        if {![string match "response *" $line]} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 5} {
+            error "garbled model line: $line"
+        }
+        lassign $fields - current response anode
+        model::numbers "model line" [lrange $fields 1 end]
+        lappend currents $current
+        lappend millivolts $response
+        lappend anodes $anode
+    }
+    if {![llength $currents]} {
+        error "model printed no response"
+    }
+    return [list $currents $millivolts $anodes]
+}
+
+# AGREEMENT
+# The largest |model - transistors| over the points, with the current where it occurs.
+proc model::agreement {currents model transistors} {
+    model::pairs $model $transistors model transistors 1
+    model::pairs $currents $model currents model 1
+    set worst -1
+    set where {}
+    foreach current $currents first $model second $transistors {
+        set gap [expr {abs($first - $second)}]
+        if {$gap > $worst} {
+            set worst $gap
+            set where $current
+        }
+    }
+    return [list $worst $where]
+}
+
+# SMALLEST STEP
+# The smallest rise between neighbouring points of a response over ascending currents. A
+# response that falls anywhere gives a negative step.
+proc model::min_step {currents responses} {
+    model::pairs $currents $responses currents responses 2
+    set smallest Inf
+    for {set index 1} {$index < [llength $currents]} {incr index} {
+        if {[lindex $currents $index] <= [lindex $currents $index-1]} {
+            error "currents do not ascend at point $index"
+        }
+        set step [expr {[lindex $responses $index] - [lindex $responses $index-1]}]
+        if {$step < $smallest} {
+            set smallest $step
+        }
+    }
+    return $smallest
+}
+
+# POINT GRID
+# count points a decade from first to last amperes, both included.
+proc model::decades {first last count} {
+    model::numbers grid [list $first $last $count]
+    if {$first <= 0 || $last <= $first || $count < 1} {
+        error "grid from $first to $last with $count a decade is empty"
+    }
+    set steps [expr {round($count * log10($last / $first))}]
+    set points {}
+    for {set index 0} {$index <= $steps} {incr index} {
+        lappend points [format %.6g [expr {$first * pow(10.0, double($index) / $count)}]]
+    }
+    return $points
+}

@@ -18,43 +18,6 @@ proc trim::check {offsets} {
     return $offsets
 }
 
-# ONE SAR PASS
-# threshold is the output difference V(outp) - V(outn), in mV, at which the comparator's decision
-# flips in this polarity. With pol = 1 the crossbar swaps outp and outn, so the comparator decides 1
-# below its threshold. A trial bit is kept when (cmp XOR pol) = 1.
-proc trim::sar {offsets pol threshold} {
-    trim::check $offsets
-    if {$pol ni {0 1}} {
-        error "polarity $pol is not 0 or 1"
-    }
-    if {![string is double -strict $threshold]} {
-        error "comparator threshold $threshold is not a number"
-    }
-    set code 0
-    for {set bit 4} {$bit >= 0} {incr bit -1} {
-        set trial [expr {$code | (1 << $bit)}]
-        set seen [lindex $offsets $trial]
-        set cmp [expr {$pol ? $seen < $threshold : $seen > $threshold}]
-        if {$cmp ^ $pol} {
-            set code $trial
-        }
-    }
-    return $code
-}
-
-# KEPT CODE
-# thresholds holds the straight and the crossed threshold. The kept code is the rounded mean of
-# the two passes, half up.
-proc trim::search {offsets thresholds} {
-    if {[llength $thresholds] != 2} {
-        error "search needs a straight and a crossed comparator threshold"
-    }
-    lassign $thresholds straight crossed
-    set code0 [trim::sar $offsets 0 $straight]
-    set code1 [trim::sar $offsets 1 $crossed]
-    return [list $code0 $code1 [expr {($code0 + $code1 + 1) >> 1}]]
-}
-
 # BEST CODE
 # The code with the smallest absolute offset; the lower code wins a tie
 proc trim::best {offsets} {
@@ -89,7 +52,14 @@ proc trim::as_read {offsets reset_term} {
 # The range margin is how far each polarity's threshold stays inside the ends of the transfer.
 proc trim::figures {offsets thresholds reset_term} {
     set seen [trim::as_read $offsets $reset_term]
-    lassign [trim::search $seen $thresholds] code0 code1 kept
+    if {[llength $thresholds] != 2} {
+        error "the transfer needs a straight and a crossed comparator threshold"
+    }
+    foreach threshold $thresholds {
+        if {![string is double -strict $threshold]} {
+            error "comparator threshold $threshold is not a number"
+        }
+    }
     lassign $thresholds straight crossed
     set first [lindex $seen 0]
     set last [lindex $seen 31]
@@ -104,13 +74,137 @@ proc trim::figures {offsets thresholds reset_term} {
         lsb_mv [expr {($first - $last) / 31.0}] \
         max_step_mv [tcl::mathfunc::max {*}$steps] \
         min_step_mv [tcl::mathfunc::min {*}$steps] \
-        code_straight $code0 \
-        code_crossed $code1 \
-        kept_code $kept \
         best_code [trim::best $seen] \
-        residual_mv [expr {abs([lindex $seen $kept])}] \
         comparator_offset_mv $straight \
         threshold_crossed_mv $crossed \
         crossbar_term_mv [expr {($straight + $crossed) / 2.0}] \
         reset_term_mv $reset_term]
+}
+
+# MODEL PARAMETERS
+# The model works in volts, the benches in mV. reset_terms maps codes 0, 16 and 31 to the
+# differential output across the short, and noise maps comparator, ota and sampled to rms values.
+proc trim::parameters {offsets reset_terms thresholds noise} {
+    trim::check $offsets
+    set lines {}
+    set code 0
+    foreach offset $offsets {
+        lappend lines [format "trim_offset_%d %.9e" $code [expr {1e-3 * $offset}]]
+        incr code
+    }
+    foreach code {0 16 31} {
+        if {![dict exists $reset_terms $code] || ![string is double -strict [dict get $reset_terms $code]]} {
+            error "reset-phase term at code $code is missing or not a number"
+        }
+        lappend lines [format "trim_reset_term_%d %.9e" $code [expr {1e-3 * [dict get $reset_terms $code]}]]
+    }
+    if {[llength $thresholds] != 2} {
+        error "the model needs a straight and a crossed comparator threshold"
+    }
+    foreach name {threshold_straight threshold_crossed} threshold $thresholds {
+        if {![string is double -strict $threshold]} {
+            error "comparator threshold $threshold is not a number"
+        }
+        lappend lines [format "%s %.9e" $name [expr {1e-3 * $threshold}]]
+    }
+    foreach {key name} {comparator comparator_noise ota ota_noise sampled sampled_noise} {
+        if {![dict exists $noise $key]} {
+            error "$key noise is missing"
+        }
+        set value [dict get $noise $key]
+        if {![string is double -strict $value] || $value < 0} {
+            error "$key noise $value is not a positive number"
+        }
+        lappend lines [format "%s %.9e" $name [expr {1e-3 * $value}]]
+    }
+    return "[join $lines \n]\n"
+}
+
+# RUN THE MODEL
+# Compiled from the sources in the given folder, then count calibrations with the noise seeded
+# by seed. Returns what the model printed.
+proc trim::model {root folder parameters seed count} {
+    set path [file join $folder model_parameters.txt]
+    set handle [open $path w]
+    puts -nonewline $handle $parameters
+    close $handle
+    set sources {}
+    foreach name {model/parameters.sv model/trim.sv model/comparator.sv model/satcol_model.sv
+                  rtl/satcol_ctrl.sv tests/rtl/satcol_calibration_tb.sv} {
+        lappend sources [file join $root $name]
+    }
+    set binary [file join $folder calibration]
+    if {[catch {exec iverilog -g2012 -o $binary {*}$sources 2>@1} message]} {
+        error "model does not compile: $message"
+    }
+    if {[catch {exec vvp -n $binary +parameters=$path +seed=$seed +calibrations=$count} output]} {
+        error "model run failed: $output"
+    }
+    return $output
+}
+
+# CALIBRATIONS
+# Returns a {straight crossed kept} triple for each line that the model printed, and fails unless
+# it printed exactly count of them, numbered in order, and its closing line.
+proc trim::calibrations {output count} {
+    set runs {}
+    foreach line [split $output \n] {
+        if {[regexp {^calibration (\S+) straight (\S+) crossed (\S+) kept (\S+)} $line -> number straight crossed kept]} {
+            if {$number != [llength $runs]} {
+                error "calibration $number is out of order"
+            }
+            foreach code [list $straight $crossed $kept] {
+                if {![string is integer -strict $code] || $code < 0 || $code > 31} {
+                    error "calibration $number has code $code, not a 5-bit code"
+                }
+            }
+            lappend runs [list $straight $crossed $kept]
+        }
+    }
+    if {[llength $runs] != $count} {
+        error "model printed [llength $runs] calibrations, not $count"
+    }
+    if {![regexp -line {^calibrations done$} $output]} {
+        error "model stopped before its last calibration"
+    }
+    return $runs
+}
+
+# KEPT CODES AGAINST THE BEST
+# seen is the transfer as a read sees it, in mV. The first calibration is the sample's own. Every
+# calibration's residual is the offset of its kept code, which a later read sees without the noise
+# of the calibration read. limit is the residual that a column must not exceed.
+proc trim::draw_figures {seen runs limit} {
+    trim::check $seen
+    if {![llength $runs]} {
+        error "no calibrations to judge"
+    }
+    set best [trim::best $seen]
+    set misses 0
+    set over 0
+    set worst 0.0
+    foreach run $runs {
+        set kept [lindex $run 2]
+        set residual [expr {abs([lindex $seen $kept])}]
+        if {abs($kept - $best) >= 2} {
+            incr misses
+        }
+        if {$residual > $limit} {
+            incr over
+        }
+        set worst [expr {max($worst, $residual)}]
+    }
+    lassign [lindex $runs 0] straight crossed kept
+    set draws [llength $runs]
+    return [dict create \
+        code_straight $straight \
+        code_crossed $crossed \
+        kept_code $kept \
+        residual_mv [expr {abs([lindex $seen $kept])}] \
+        draws $draws \
+        two_code_misses $misses \
+        two_code_miss_percent [expr {100.0 * $misses / $draws}] \
+        over_limit_draws $over \
+        over_limit_percent [expr {100.0 * $over / $draws}] \
+        worst_residual_mv $worst]
 }

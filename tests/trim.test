@@ -10,6 +10,13 @@ proc case {name} {
     return $values
 }
 
+proc case_text {name} {
+    set handle [open [file join $::root tests cases $name] r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 proc line {crossing lsb} {
     set offsets {}
     for {set code 0} {$code < 32} {incr code} {
@@ -17,51 +24,6 @@ proc line {crossing lsb} {
     }
     return $offsets
 }
-
-# SAR PASSES
-test sar-straight {straight polarity stops at the last code that still reads positive} -body {
-    trim::sar [case trim_crossing_18p01.txt] 0 0.0
-} -result 18
-
-test sar-comparator-straight {a positive comparator offset stops the straight pass early} -body {
-    trim::sar [case trim_crossing_18p01.txt] 0 1.5
-} -result 16
-
-test sar-comparator-crossed {the crossed pass moves the other way} -body {
-    trim::sar [case trim_crossing_18p01.txt] 1 -1.5
-} -result 19
-
-test sar-ends {offsets beyond the range give the end codes} -body {
-    list [trim::sar [line 40.0 1.0] 0 0.0] [trim::sar [line -5.0 1.0] 0 0.0]
-} -result {31 0}
-
-# KEPT CODE
-# Crossing at 18.01 with a comparator offset of 1.5 LSB: 16 and 19 round half up to 18
-test search-plus {comparator offset +1.5 LSB} -body {
-    trim::search [case trim_crossing_18p01.txt] {1.5 -1.5}
-} -result {16 19 18}
-
-test search-minus {comparator offset -1.5 LSB} -body {
-    trim::search [case trim_crossing_18p01.txt] {-1.5 1.5}
-} -result {19 16 18}
-
-test search-within-one {kept code within one code of the best over comparator offsets} -body {
-    set worst 0
-    foreach offset {-1.5 -1.2 -0.7 -0.2 0.0 0.3 0.9 1.5} {
-        set kept [lindex [trim::search [case trim_crossing_18p01.txt] [list $offset [expr {-$offset}]]] 2]
-        set worst [expr {max($worst, abs($kept - [trim::best [case trim_crossing_18p01.txt]]))}]
-    }
-    set worst
-} -result 0
-
-test search-half-up {17 and 18 round half up to 18} -body {
-    trim::search [line 17.8 1.0] {0.7 -0.7}
-} -result {17 18 18}
-
-test search-carry {uneven steps: the kept code misses the best by one} -body {
-    set offsets [case trim_carry_step.txt]
-    list [trim::search $offsets {0.0 0.0}] [trim::best $offsets]
-} -result {{12 12 12} 13}
 
 # BEST CODE
 test best-order {the smaller absolute offset wins in either order} -body {
@@ -71,14 +33,13 @@ test best-order {the smaller absolute offset wins in either order} -body {
 } -result {13 12}
 
 # FIGURES
-test figures-line {LSB, pre-trim offset, margin and residual of a known line} -body {
+test figures-line {LSB, pre-trim offset, margin and best code of a known line} -body {
     set figures [trim::figures [line 18.01 1.1] {0.0 0.0} 0.0]
     list [format %.4f [dict get $figures lsb_mv]] \
         [format %.4f [dict get $figures pretrim_offset_mv]] \
         [format %.4f [dict get $figures range_margin_mv]] \
-        [format %.4f [dict get $figures residual_mv]] \
-        [dict get $figures kept_code]
-} -result {1.1000 2.7610 14.2890 0.0110 18}
+        [dict get $figures best_code]
+} -result {1.1000 2.7610 14.2890 18}
 
 test figures-margin-comparator {the comparator offset eats into the range margin} -body {
     format %.4f [dict get [trim::figures [line 18.01 1.1] {2.0 -2.0} 0.0] range_margin_mv]
@@ -94,28 +55,23 @@ test figures-steps {the carry step shows in the largest step} -body {
 } -result {1.90 0.80}
 
 # TERMS THAT THE MEAN DOES NOT CANCEL
-# A crossed threshold 2 LSB above the opposite of the straight one moves the kept point by 1 LSB.
-test crossbar-term {half the sum of the thresholds moves the kept code and is printed} -body {
-    set figures [trim::figures [line 18.01 1.0] {1.5 0.5} 0.0]
-    list [dict get $figures code_straight] [dict get $figures code_crossed] [dict get $figures kept_code] \
-        [format %.2f [dict get $figures crossbar_term_mv]] [format %.2f [dict get $figures residual_mv]]
-} -result {16 17 17 1.00 1.01}
+test crossbar-term {half the sum of the thresholds is printed} -body {
+    format %.2f [dict get [trim::figures [line 18.01 1.0] {1.5 0.5} 0.0] crossbar_term_mv]
+} -result 1.00
 
 test crossbar-term-order {the term keeps its sign with the thresholds in either order} -body {
     list [format %.2f [dict get [trim::figures [line 18.01 1.0] {-0.5 -1.5} 0.0] crossbar_term_mv]] \
         [format %.2f [dict get [trim::figures [line 18.01 1.0] {1.5 0.5} 0.0] crossbar_term_mv]]
 } -result {-1.00 1.00}
 
-test reset-term {a reset-phase term of +2.3 mV moves the crossing, the search follows it} -body {
+test reset-term {a reset-phase term of +2.3 mV moves the crossing and the best code} -body {
     set figures [trim::figures [line 18.01 1.0] {0.0 0.0} 2.3]
-    list [dict get $figures kept_code] [format %.2f [dict get $figures residual_mv]] \
-        [format %.2f [dict get $figures pretrim_offset_mv]]
-} -result {20 0.31 4.81}
+    list [dict get $figures best_code] [format %.2f [dict get $figures pretrim_offset_mv]]
+} -result {20 4.81}
 
 test reset-term-sign {a negative term moves the crossing the other way, to 15.71} -body {
-    set figures [trim::figures [line 18.01 1.0] {0.0 0.0} -2.3]
-    list [dict get $figures kept_code] [dict get $figures best_code]
-} -result {15 16}
+    dict get [trim::figures [line 18.01 1.0] {0.0 0.0} -2.3] best_code
+} -result 16
 
 test margin-thresholds {the threshold nearer an end of the range sets the margin} -body {
     list [format %.4f [dict get [trim::figures [line 18.01 1.1] {3.0 1.0} 0.0] range_margin_mv]] \
@@ -124,31 +80,154 @@ test margin-thresholds {the threshold nearer an end of the range sets the margin
 
 # BAD INPUT
 test swapped-sign {a transfer that rises with the code is refused} -body {
-    trim::search [line -18.01 -1.0] {0.0 0.0}
+    trim::figures [line -18.01 -1.0] {0.0 0.0} 0.0
 } -returnCodes error -match glob -result {*swapped*}
 
 test short-transfer {31 codes are refused} -body {
-    trim::search [case trim_short.txt] {0.0 0.0}
+    trim::figures [case trim_short.txt] {0.0 0.0} 0.0
 } -returnCodes error -match glob -result {*31 codes*}
 
 test garbled-transfer {a non-numeric offset is refused} -body {
-    trim::search [case trim_garbled.txt] {0.0 0.0}
+    trim::figures [case trim_garbled.txt] {0.0 0.0} 0.0
 } -returnCodes error -match glob -result {*not a number*}
 
-test garbled-polarity {a polarity other than 0 or 1 is refused} -body {
-    trim::sar [line 18.01 1.0] 2 0.0
-} -returnCodes error -match glob -result {*polarity*}
-
 test garbled-comparator {a comparator threshold that is not a number is refused} -body {
-    trim::search [line 18.01 1.0] {0.0 abc}
+    trim::figures [line 18.01 1.0] {0.0 abc} 0.0
 } -returnCodes error -match glob -result {*comparator threshold*}
 
-test one-threshold {a search with one threshold is refused} -body {
-    trim::search [line 18.01 1.0] 0.0
+test one-threshold {a transfer with one threshold is refused} -body {
+    trim::figures [line 18.01 1.0] 0.0 0.0
 } -returnCodes error -match glob -result {*straight and a crossed*}
 
 test garbled-reset-term {a reset-phase term that is not a number is refused} -body {
     trim::figures [line 18.01 1.0] {0.0 0.0} {}
 } -returnCodes error -match glob -result {*reset-phase term*}
+
+# MODEL PARAMETERS
+set quiet [dict create comparator 0.0 ota 0.0 sampled 0.0]
+set reset_flat [dict create 0 0.0 16 0.0 31 0.0]
+
+test parameters-volts {mV in, volts out, one line a name} -body {
+    set text [trim::parameters [line 18.01 1.0] {0 1.5 16 -0.25 31 -2.0} {1.5 -1.5} \
+        {comparator 0.2 ota 0.3 sampled 0.4}]
+    set found {}
+    foreach name {trim_offset_0 trim_offset_31 trim_reset_term_0 trim_reset_term_16 threshold_crossed
+                  comparator_noise ota_noise sampled_noise} {
+        regexp -line "^$name (\\S+)$" $text -> value
+        lappend found [format %.6g $value]
+    }
+    list [llength [split [string trim $text] \n]] $found
+} -result {40 {0.01801 -0.01299 0.0015 -0.00025 -0.0015 0.0002 0.0003 0.0004}}
+
+test parameters-missing-noise {a missing noise term is refused} -body {
+    trim::parameters [line 18.01 1.0] $reset_flat {0.0 0.0} {comparator 0.2 ota 0.3}
+} -returnCodes error -match glob -result {*sampled noise is missing*}
+
+test parameters-negative-noise {a negative rms is refused} -body {
+    trim::parameters [line 18.01 1.0] $reset_flat {0.0 0.0} {comparator 0.2 ota -0.3 sampled 0.1}
+} -returnCodes error -match glob -result {*not a positive number*}
+
+test parameters-missing-reset {a reset-phase term missing at code 31 is refused} -body {
+    trim::parameters [line 18.01 1.0] {0 0.0 16 0.0} {0.0 0.0} $quiet
+} -returnCodes error -match glob -result {*code 31*}
+
+# CALIBRATIONS PRINTED BY THE MODEL
+test calibrations-read {codes of each calibration in order} -body {
+    trim::calibrations [case_text trim_model_output.txt] 3
+} -result {{16 19 18} {17 19 18} {16 18 17}}
+
+test calibrations-count {fewer calibrations than asked fail} -body {
+    trim::calibrations [case_text trim_model_output.txt] 4
+} -returnCodes error -match glob -result {*printed 3 calibrations, not 4*}
+
+test calibrations-unfinished {a run without its closing line fails} -body {
+    trim::calibrations [string map {"calibrations done" ""} [case_text trim_model_output.txt]] 3
+} -returnCodes error -match glob -result {*stopped before*}
+
+test calibrations-garbled {a code that is not a 5-bit code fails} -body {
+    trim::calibrations [string map {"kept 17" "kept 32"} [case_text trim_model_output.txt]] 3
+} -returnCodes error -match glob -result {*not a 5-bit code*}
+
+test calibrations-order {a calibration out of order fails} -body {
+    trim::calibrations [string map {"calibration 1 " "calibration 2 "} [case_text trim_model_output.txt]] 3
+} -returnCodes error -match glob -result {*out of order*}
+
+# KEPT CODES AGAINST THE BEST
+# Crossing at 18.01 with a 1.2 mV LSB: code 16 is 2.412 mV off, code 20 2.388 mV and code 21 3.588 mV
+test draws-misses {two-code misses, residuals over the limit and the worst residual} -body {
+    set figures [trim::draw_figures [line 18.01 1.2] {{17 19 18} {15 17 16} {19 21 20} {20 22 21}} 2.5]
+    list [dict get $figures kept_code] [format %.3f [dict get $figures residual_mv]] \
+        [dict get $figures two_code_misses] [format %.1f [dict get $figures two_code_miss_percent]] \
+        [dict get $figures over_limit_draws] [format %.3f [dict get $figures worst_residual_mv]]
+} -result {18 0.012 3 75.0 1 3.588}
+
+test draws-worst-order {the worst residual is found in either order} -body {
+    list [format %.3f [dict get [trim::draw_figures [line 18.01 1.2] {{17 19 18} {20 22 21} {15 17 16}} 2.5] worst_residual_mv]] \
+        [format %.3f [dict get [trim::draw_figures [line 18.01 1.2] {{15 17 16} {20 22 21} {17 19 18}} 2.5] worst_residual_mv]]
+} -result {3.588 3.588}
+
+test draws-one-code {a one-code miss is not a two-code miss} -body {
+    dict get [trim::draw_figures [line 18.01 1.2] {{17 19 18} {16 18 17} {18 20 19}} 2.5] two_code_misses
+} -result 0
+
+test draws-empty {no calibrations fail} -body {
+    trim::draw_figures [line 18.01 1.2] {} 2.5
+} -returnCodes error -match glob -result {*no calibrations*}
+
+# SEARCH ON THE MODEL
+# The logic and the model run with the noise off, so every code is known from the transfer.
+set work [file join $root build tests trim]
+file mkdir $work
+
+proc quiet_codes {offsets thresholds {reset_terms {0 0.0 16 0.0 31 0.0}}} {
+    global root work quiet
+    set output [trim::model $root $work [trim::parameters $offsets $reset_terms $thresholds $quiet] 1 1]
+    lindex [trim::calibrations $output 1] 0
+}
+
+test model-straight {with no comparator offset both passes stop at the last positive code} -body {
+    quiet_codes [case trim_crossing_18p01.txt] {0.0 0.0}
+} -result {18 18 18}
+
+test model-plus {comparator offset +1.5 LSB: 16 and 19 round half up to 18} -body {
+    quiet_codes [case trim_crossing_18p01.txt] {1.5 -1.5}
+} -result {16 19 18}
+
+test model-minus {comparator offset -1.5 LSB, the other way round} -body {
+    quiet_codes [case trim_crossing_18p01.txt] {-1.5 1.5}
+} -result {19 16 18}
+
+test model-half-up {17 and 18 round half up to 18} -body {
+    quiet_codes [line 17.8 1.0] {0.7 -0.7}
+} -result {17 18 18}
+
+test model-ends {offsets beyond the range give the end codes} -body {
+    list [quiet_codes [line 40.0 1.0] {0.0 0.0}] [quiet_codes [line -5.0 1.0] {0.0 0.0}]
+} -result {{31 31 31} {0 0 0}}
+
+test model-reset-term {the term stored at code 16 moves the crossing, and the search follows} -body {
+    quiet_codes [line 18.01 1.0] {0.0 0.0} {0 9.0 16 2.3 31 -4.0}
+} -result {20 20 20}
+
+test model-reset-term-sign {a negative term moves the crossing the other way, to 15.71} -body {
+    quiet_codes [line 18.01 1.0] {0.0 0.0} {0 9.0 16 -2.3 31 -4.0}
+} -result {15 15 15}
+
+test model-carry {uneven steps: the kept code misses the best by one} -body {
+    list [quiet_codes [case trim_carry_step.txt] {0.0 0.0}] [trim::best [case trim_carry_step.txt]]
+} -result {{12 12 12} 13}
+
+test model-seeded {the same seed gives the same noisy codes, another seed others} -body {
+    set parameters [trim::parameters [line 18.01 1.0] $reset_flat {0.5 -0.5} {comparator 0.3 ota 0.3 sampled 0.4}]
+    set first [trim::calibrations [trim::model $root $work $parameters 7 40] 40]
+    set again [trim::calibrations [trim::model $root $work $parameters 7 40] 40]
+    set other [trim::calibrations [trim::model $root $work $parameters 8 40] 40]
+    list [expr {$first eq $again}] [expr {$first eq $other}] [llength [lsort -unique $first]]
+} -match glob -result {1 0 [2-9]}
+
+test model-missing-parameter {a parameter file without the noise stops the model} -body {
+    set parameters [trim::parameters [line 18.01 1.0] $reset_flat {0.0 0.0} $quiet]
+    trim::model $root $work [string map {sampled_noise other_name} $parameters] 1 1
+} -returnCodes error -match glob -result {*sampled_noise missing*}
 
 cleanupTests

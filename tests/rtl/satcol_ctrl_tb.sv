@@ -176,7 +176,7 @@ module satcol_ctrl_tb;
         while (tick < DONE_TICK + 1 + 2 * LINE_TICKS + 40) begin
             @(posedge clk);
             #2;
-            if (last[8] && !zero) zero_off = tick;
+            if (last[9] && !zero) zero_off = tick;
             if (last[7] && !rd1 && zero_off >= 0) rd1_off = tick;
             if (last[4] && !share) begin
                 if (share_on >= 0) begin

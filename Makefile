@@ -9,7 +9,7 @@ LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM_HOME := $(abspath $(BUILD)/home)
 
-.PHONY: all netlists logic layout sim test crossings clean
+.PHONY: all netlists logic layout routed sim test crossings full-exposure drift supply-routed clean
 
 all: netlists logic layout
 
@@ -37,6 +37,17 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	  || { tail -n 20 $*.log; exit 1; }
 	@test -s $@ || { echo "layout of $* wrote no GDS"; tail -n 20 $(BUILD)/layout/$*.log; exit 1; }
 
+# ROUTED LOGIC
+# The logic through the kit's OpenROAD flow, and its routed netlist as kit cells for the supply bench.
+FLOW_WORK := $(BUILD)/flow/work
+
+routed: $(BUILD)/flow/satcol_ctrl.spice
+
+$(BUILD)/flow/satcol_ctrl.spice: rtl/satcol_ctrl.sv $(wildcard flow/*)
+	rm -rf $(FLOW_WORK)
+	tclsh flow/run.tcl $(FLOW_WORK)
+	tclsh flow/spice.tcl $(FLOW_WORK) $@
+
 # TESTS
 test: all
 	tclsh tests/all.tcl
@@ -59,6 +70,29 @@ crossings: all
 	  --out build/crossings/blocks
 	signoff sim signoff/crossings/crossings.toml startup --corner $(CROSSINGS) --samples 0 \
 	  --out build/crossings/startup
+
+# FULL EXPOSURE
+# The whole column with the default 1 ms exposure: a dark read held over a whole line, then a
+# lit line at 1 nA, at tt, ss_cold and ff_hot. Each run covers about 20,000 ticks, too long for CI.
+full-exposure: all
+	signoff sim signoff/full_exposure/full_exposure.toml full_exposure --corner tt,ss_cold,ff_hot \
+	  --samples 0 -j 3 --out build/full_exposure
+
+# TRIM DRIFT
+# Eight samples calibrated on the model at -40 C and read at each temperature on that
+# temperature's transistor transfer (tt, 1.8 V). Results in the datasheet.
+DRIFT_TEMPERATURES := -40,-10,27,65,105
+
+drift: all
+	signoff sim signoff/satcol.toml trim --corner tt --at temp=$(DRIFT_TEMPERATURES) --samples 8 -j 4 \
+	  --out build/drift
+	tclsh scripts/drift.tcl build/drift/spec/trim | tee build/drift/drift.txt
+
+# SUPPLY WITH THE ROUTED LOGIC
+# The whole column at tt with the routed logic in kit cells, about 45 minutes a run. Outside CI
+# until the run sees done rise beside the analog.
+supply-routed: all routed
+	signoff sim signoff/supply_routed/supply_routed.toml supply_routed --corner tt --out build/supply_routed
 
 # xschem needs its own folder under HOME, and an empty HOME has none
 $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc

@@ -59,12 +59,12 @@ First review
      - The supply bench misses the logic's current, which runs in d_cosim.
      - major
      - supply_current stays open until the routed logic is simulated at transistor level.
-     - supply bench at tt; the row stands in the open list
+     - supply bench at tt; ``make supply-routed`` runs the routed logic in kit cells beside the analog, where the logic drew 12.1 to 12.9 uA in calibration against its 5 uA budget and done did not rise in the only run, so the row stands in the open list
    * - R10
      - The trim correction scales with temperature while threshold mismatch does not, so a code found cold is too strong when hot.
      - minor
-     - Calibration runs at every reset. The drift is to be stated in the datasheet from a model sweep.
-     - none yet, because the model is not built (open list)
+     - Calibration runs at every reset. The datasheet states the drift per degree for the worst code of a sweep.
+     - ``make drift``: eight samples calibrated on the model at -40 C and read on the transistor transfer at -40 to 105 C (tt, 1.8 V)
 
 Second review
 -------------
@@ -127,10 +127,10 @@ Review of the first whole circuit
      - The trim bench measures the threshold in both polarities in one deck, so both share the sample's draw, and runs each pass with its own. Every crossbar switch is W 16 in 8 fingers (about 1 kOhm at ss_cold instead of 22 kOhm), and the strobe capacitors are W 2 L 2, which left the smallest uncancelled term. The comparator pair was not enlarged.
      - trim bench at every corner, printing threshold_crossed_mv and crossbar_term_mv, half the sum of the two thresholds; rows comparator_offset and residual_offset. Over 30 samples the offset sigma is 0.96 to 0.98 mV and the term's sigma 0.02 to 0.12 mV (schematic crossbar and comparator)
    * - C3
-     - Transient simulation is noiseless and the search on the DC transfer draws no noise. About 0.3 mV rms at each strobe flips the last decision of a pass in about 20% of searches, so about 3% of columns end two codes from the best.
+     - Transient simulation is noiseless and the search on the DC transfer drew no noise. About 0.3 mV rms at each strobe flips the last decision of a pass in about 20% of searches, so about 3% of columns were expected to end two codes from the best.
      - major
-     - The real-number model will draw comparator and OTA noise at each strobe and the sampled kT/C at each calibration, from fixed seeds, and residual_offset's search will run on it.
-     - not built yet: the model and its search stand in the open list
+     - The real-number model draws the comparator's and the OTA's noise at every strobe and the sampled noise of the calibration read once per calibration, from the sample's seed, and residual_offset takes the RTL's kept code on it. The calibration read holds zero through both samples, so its sampled term has the four hold and feedback kT/C terms, and the column and V_CMI noise with the real zeroing switch closed, but no photodiode kT/C. Repeating the last strobes was not added, because the sampled read makes most of the tail. On 15 ff_hot samples with 1000 calibrations each (the photodiode term then still in), 0.17% of calibrations ended above 2.5 mV, 0.06% with the strobe noise removed and none with the sampled term removed. A second dark read for the crossed pass would halve the sampled term's power in the kept code, and is not built.
+     - trim bench at every corner (1000 model calibrations a sample), printing two_code_miss_percent and over_limit_percent beside residual_mv; figures in the datasheet
    * - C4
      - rst gated the CMFB clock with a plain gate, so rst falling 1.5 ns after a clock edge could leave a short ph2 pulse as the output short opens.
      - minor

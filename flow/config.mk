@@ -1,0 +1,27 @@
+export DESIGN_NAME = satcol_ctrl
+export PLATFORM    = sky130hd
+
+SATCOL_FLOW := $(abspath $(dir $(DESIGN_CONFIG)))
+
+export VERILOG_FILES = $(abspath $(SATCOL_FLOW)/../rtl/satcol_ctrl.sv)
+export SDC_FILE      = $(SATCOL_FLOW)/satcol_ctrl.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# CORNERS
+# The slow corner is the kit's slowest Liberty (ss, 1.60 V, -40 C) and the fast one its fastest
+# (ff, 1.95 V, 100 C). The supply range 1.62 to 1.98 V lies inside them but for the last 30 mV.
+SATCOL_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(SATCOL_LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(SATCOL_LIBERTY)/sky130_fd_sc_hd__ff_100C_1v95.lib
+
+# FLOORPLAN AND REPAIR
+export CORE_UTILIZATION  = 30
+export PLACE_DENSITY     = 0.60
+export HOLD_SLACK_MARGIN = 0.1
+
+# A clkbuf_4 tree is enough for 55 registers at 10 MHz, and its switching counts in the supply current.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_4
+
+# REPORTS
+export POST_FINAL_REPORT_TCL = $(SATCOL_FLOW)/post_final.tcl

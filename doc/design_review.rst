@@ -39,7 +39,7 @@ First review
      - A 10,000-tick exposure makes the startup bench take 50 minutes a run.
      - major
      - The exposure is an RTL parameter. The startup bench builds the logic with a short exposure, and the full exposure is a make target.
-     - startup bench with the short build of the logic
+     - startup bench with the short build of the logic; the model bench runs its five 1 ms exposures with the phase driver's inputs from the deck and the CMFB clock stopped outside the reset phases (about 2 minutes a line at tt); ``make full-exposure`` runs the whole column with the default build
    * - R6
      - The rounded mean of two quantised codes misses the best code by one in about 30% of cases, which fails the calibration accuracy at the hot corners with a 1.6 mV LSB.
      - major
@@ -87,7 +87,7 @@ Second review
      - A row deselected during exposure pulls the floating anode through the follower's gate, and a reselect leaves it 15 mV or more off at 105 C, which calibration never sees.
      - major
      - The row select changes only at positions 32 and 33 of a read cycle, while the zeroing switch shorts the anode. The pixel bench measured the deselect case for reference (-2.9 mV left at ss_hot, -58 mV at ff_hot).
-     - logic testbench (phase table checked every tick); pixel release bench; the full 1 ms dark read at ff_hot is not built yet (open list)
+     - logic testbench (phase table checked every tick); pixel release bench; ``make full-exposure`` reads a dark line after the full 1 ms exposure at ff_hot and holds the calibration read over a whole line, but its first runs were stopped before the end (datasheet)
    * - S3
      - No bench measured the comparator's offset, and a large one saturates one polarity of the search while residual_offset and pretrim_in_range still pass.
      - major
@@ -130,7 +130,7 @@ Review of the first whole circuit
      - Transient simulation is noiseless and the search on the DC transfer drew no noise. About 0.3 mV rms at each strobe flips the last decision of a pass in about 20% of searches, so about 3% of columns were expected to end two codes from the best.
      - major
      - The real-number model draws the comparator's and the OTA's noise at every strobe and the sampled noise of the calibration read once per calibration, from the sample's seed, and residual_offset takes the RTL's kept code on it. The calibration read holds zero through both samples, so its sampled term has the four hold and feedback kT/C terms, and the column and V_CMI noise with the real zeroing switch closed, but no photodiode kT/C. Repeating the last strobes was not added, because the sampled read makes most of the tail. On 15 ff_hot samples with 1000 calibrations each (the photodiode term then still in), 0.17% of calibrations ended above 2.5 mV, 0.06% with the strobe noise removed and none with the sampled term removed. A second dark read for the crossed pass would halve the sampled term's power in the kept code, and is not built.
-     - trim bench at every corner (1000 model calibrations a sample), printing two_code_miss_percent and over_limit_percent beside residual_mv; figures in the datasheet
+     - trim bench at every corner (1000 model calibrations a sample), printing two_code_miss_percent and over_limit_percent beside residual_mv. In the CI run of commit 9f39541, 0.20% (ss_cold) to 3.10% (ss_hot) of the calibrations ended two codes from the best, 0 to 0.027% (ff_hot) above 2.5 mV, and residual_offset was 1.434 to 1.629 mV
    * - C4
      - rst gated the CMFB clock with a plain gate, so rst falling 1.5 ns after a clock edge could leave a short ph2 pulse as the output short opens.
      - minor
@@ -170,7 +170,10 @@ The LSB at ss_cold is 1.22 mV at the output (trim bench, mean of 30 samples), th
      - 0.16 to 0.42 mV at ss_cold, -0.91 to +0.22 mV at ff_hot
      - startup bench (read_gap), pixel release bench
    * - noise at the strobes
-     - about 0.3 mV rms, not yet in a row
-     - comparator bench, OTA noise from .noise; the model will carry it
+     - 0.136 mV rms (comparator) and 0.205 mV rms (OTA output) at ss_cold, drawn at every strobe
+     - trim bench (comparator_noise_mv, ota_noise_mv), in residual_offset through the model
+   * - sampled noise of the calibration read
+     - 0.365 mV rms at ss_cold, drawn once per calibration and cancelled by the search as if it were offset
+     - trim bench (sampled_noise_mv), in residual_offset through the model
 
-The first four terms are in residual_offset, whose mean plus three sigma was 1.21 mV at ss_cold over 30 samples. A read adds the fifth, with either sign. Over the 12 startup samples of that run the dark read after done was at most 1.43 mV (ss_cold sample 3, row function), but the worst sum of the terms above is about 2.4 mV, so a sample whose kept code misses by one and whose release pedestal is large has little margin. Noise is the term left for the model to close.
+The first four terms are in residual_offset, whose mean plus three sigma was 1.21 mV at ss_cold over 30 samples. A read adds the fifth, with either sign. Over the 12 startup samples of that run the dark read after done was at most 1.43 mV (ss_cold sample 3, row function), but the worst sum of the terms above is about 2.4 mV, so a sample whose kept code misses by one and whose release pedestal is large has little margin. With the noise drawn on the model, residual_offset in the CI run of commit 9f39541 is 1.629 mV at ss_cold (mean plus three sigma of 30 samples), 0.20% of 30,000 calibrations there end two codes from the best, and 0.007% end above 2.5 mV.

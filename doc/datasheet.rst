@@ -1,0 +1,178 @@
+satcol datasheet
+================
+
+satcol reads one column of logarithmic solar-cell-mode pixels on SKY130 at 1.8 V and cancels its own output offset at every reset. The pixel's photodiode works open circuit, so its anode rises with the logarithm of the photocurrent. Each line is read twice, after the exposure (RD1) and with the photodiode shorted (RD2), and a fully differential switched-capacitor amplifier puts the difference on outp and outn. A 5-bit current-steering trim DAC at the amplifier's folding nodes cancels the column offset that remains. At reset release the logic takes one dark read with the photodiode held shorted, searches the trim code with the comparator straight and crossed, and keeps the rounded mean of the two codes, so the comparator's own offset cancels.
+
+Pins
+----
+
+=========  =========  ===========================================================
+Pin        Direction  Function
+=========  =========  ===========================================================
+anode      in         photodiode anode (photocurrent in)
+clk        in         10 MHz clock
+ibias      in         2 uA bias current, sunk into the IP
+rst_n      in         reset, active low, asynchronous assertion; release restarts calibration
+outp       out        differential output, positive side
+outn       out        differential output, negative side
+trim[4:0]  out        kept trim code after done, trial code during the search
+done       out        high once calibration has finished
+vdd        supply     1.62 to 1.98 V
+vss        supply     ground
+=========  =========  ===========================================================
+
+The photodiode in every bench is the kit's ``sky130_fd_pr__diode_pd2nw_05v5`` (area 24.5 um2, perimeter 19.8 um, 20 fF at zero bias) between anode and the grounded n-well.
+
+Operating conditions
+--------------------
+
+==========================  =====================  ==========================================
+Condition                   Range                  Note
+==========================  =====================  ==========================================
+supply                      1.62 to 1.98 V
+temperature                 -40 to 105 C
+clock                       10 MHz                 one phase change per tick
+bias current                2 uA
+column line                 1 pF                   the pixel's column, with the column source
+output load                 0.5 pF on each output
+==========================  =====================  ==========================================
+
+Timing
+------
+
+The logic runs lines of ``EXPOSURE + 19`` ticks, 10,019 ticks (1.0019 ms) by default. A read cycle takes 39 ticks (3.9 us) from the end of the previous output to a settled output, and the output is then valid for ``EXPOSURE - 20`` ticks (9,980 ticks by default). Calibration ends with done rising 192 ticks (19.2 us) after reset release, and the first exposure starts on the next tick. The phase tables are in doc/timing.rst.
+
+Results
+-------
+
+Every row of the specification and the project's own rows, worst at each corner, from the CI run of commit 9f39541 (``.ci/run`` in a fresh clone with an empty HOME, 2026-12-21). A sampled row shows its statistic over 30 or 3 mismatch samples, and any other row its worst sample. The table is written by ``tclsh scripts/datasheet.tcl build/signoff/satcol/spec/values.csv signoff/satcol.limits.toml signoff/satcol.toml`` from that run's values.
+
+====================  ===============  ====  ================  ================  ================  ================  ==========
+Row                   Limit            Unit  tt                ss_cold           ss_hot            ff_hot            Netlist
+====================  ===============  ====  ================  ================  ================  ================  ==========
+gain                  >= 0.75, <= 1.0  V/V   0.8242 to 0.9452  0.8232 to 0.9496  0.8013 to 0.8934  0.8131 to 0.8987  schematic
+dark_noise            <= 0.8           mV    0.5547            0.4793            0.5789            0.6354            schematic
+settling              <= 4             us    --                --                --                --                --
+supply_current        <= 60            uA    --                --                --                --                --
+comparator_noise      <= 0.5           mV    0.1767            0.1362            0.2031            0.2213            schematic
+dm_stability          >= 60            deg   86.54             86.77             87.02             85.99             schematic
+cm_stability          >= 45            deg   88.26             88.4              88.33             88.19             schematic
+residual_offset       <= 2.5           mV    1.57              1.629             1.434             1.623             schematic
+pretrim_in_range      >= 0             mV    8.534             8.437             5.039             8.687             schematic
+pretrim_offset        reported         mV    3.259             4.154             3.435             3.201             schematic
+trim_lsb              reported         mV    1.1               1.223             0.8969            1.106             schematic
+calibration_time      <= 40            us    19.25             19.25             19.25             19.25             schematic
+calibration_accuracy  <= 1.5           mV    0.5865            0.8057            0.5803            0.9674            schematic
+function_tt           <= 2.5           mV    0.4597            --                --                --                schematic
+function              <= 2.5           mV    1.033             1.428             0.7965            0.5457            schematic
+model_agreement       <= 4             mV    1.522             --                --                --                schematic
+monotonic             >= 0             mV    3.739             --                --                --                schematic
+logic_bench           <= 0             --    0                 --                --                --                configured
+logic_reset           <= 0             --    0                 --                --                --                configured
+route                 <= 0             --    0                 --                --                --                configured
+setup_slack           >= 0             ns    43.03             --                --                --                configured
+hold_slack            >= 0             ns    0.1211            --                --                --                configured
+comparator_offset     <= 1.5           mV    0.9655            0.9557            0.983             0.9832            schematic
+read_gap              <= 1.0           mV    0.5074            0.4178            0.3685            0.9066            schematic
+cmfb_ph2_width        >= 40            ns    49.85             49.7              49.68             49.87             schematic
+cmfb_gap_rise         >= 0.1           ns    0.291             0.4798            0.419             0.235             schematic
+cmfb_gap_fall         >= 0.1           ns    0.2936            0.4779            0.4208            0.2334            schematic
+====================  ===============  ====  ================  ================  ================  ================  ==========
+
+The last column gives the netlist in sign-off's terms. "schematic" means every block as its schematic except the OTA and trim DAC, which are simulated as their extracted layouts, and "configured" marks the benches that simulate no transistor netlist of their own corner (logic, flow). model_agreement, monotonic and the search of residual_offset run on the real-number model, and every other figure comes from transistors. Rows with one figure are held at tt alone by the specification.
+
+Two rows are open, and sign-off keeps no figure of either. The settling bench settled in 3.40 us at tt, 3.42 us at ss_hot and 3.39 us at ff_hot in the same run, but at ss_cold a bright line after a dark one holds 0.56 mV from the steady bright line and never settles to 0.5 mV (three attempts in doc/failures.rst). supply_current has no figure, because the CI bench runs the logic in d_cosim and the routed logic in kit cells has not yet run beside the analog to done (``make supply-routed``). In that run the logic drew 12.1 to 12.9 uA during calibration, and the analog alone draws 50.6 uA at tt.
+
+Response
+--------
+
+The response is the differential output against photocurrent after a 1 ms exposure. It is linear in the anode voltage at low light and logarithmic once the anode nears its open-circuit voltage, about 77 mV a decade at tt from 100 pA up.
+
+The real-number model (model/) takes every parameter from block simulations at the corner of the run. A DC sweep of the kit diode gives I_s and n over 10 pA to 100 nA, an AC sweep of the biased pixel gives the anode capacitance from 0 to 0.8 V, a DC sweep of the pixel with its column source gives the follower, and three short read lines with the anode driven give the transfer from column difference to output. The transistor side is one run of five read lines, each after a full 1 ms exposure, with the phase driver's inputs following the logic's read cycle and the trim DAC at code 16.
+
+=============  ==========  ================  ===============
+Photocurrent   Model (mV)  Transistors (mV)  Difference (mV)
+=============  ==========  ================  ===============
+10 pA          209.551     208.029           1.522
+100 pA         284.965     284.966           -0.001
+1 nA           361.330     362.378           -1.048
+10 nA          438.560     438.529           0.031
+100 nA         516.306     516.081           0.225
+=============  ==========  ================  ===============
+
+The model agrees with the transistors within 1.52 mV at tt (limit 4 mV). From 1 pA to 1 uA, at 20 points a decade, the model's response rises by at least 3.74 mV a step, so it is monotonic (stretch row). Both figures come from the model bench in the CI run of commit 9f39541, with the OTA and trim DAC extracted and every other block on its schematic.
+
+.. image:: response.png
+
+Trim and calibration
+--------------------
+
+The trim DAC moves the output by about 1 mV a code (trim_lsb), and its 32 codes cover the pre-trim offset of every sample with margin (pretrim_in_range). Calibration searches the code in each crossbar polarity on the held dark read and keeps the rounded mean of the two codes. residual_offset takes each sample's transistor DC transfer, the reset-phase term that the output short stores at code 16, and the comparator's thresholds in both polarities, and runs the logic's own search on the real-number model, which draws the comparator's and the OTA's noise at every strobe and the sampled noise of the calibration read once per calibration.
+
+=======================================  =======  =======  =======  =======
+Figure over 30 samples                   tt       ss_cold  ss_hot   ff_hot
+=======================================  =======  =======  =======  =======
+residual_offset, mean + 3 sigma (mV)     1.570    1.629    1.434    1.623
+largest residual of a sample (mV)        1.418    1.387    1.266    1.731
+calibrations two codes from the best     0.75%    0.20%    3.10%    1.90%
+calibrations above 2.5 mV                0.003%   0.007%   0%       0.027%
+worst of 30,000 calibrations (mV)        2.554    2.680    2.413    2.830
+trim_lsb, mean (mV)                      1.100    1.223    0.897    1.106
+pretrim_offset, sigma (mV)               3.26     4.15     3.43     3.20
+pretrim_in_range, least margin (mV)      8.53     8.44     5.04     8.69
+comparator_offset, sigma (mV)            0.966    0.956    0.983    0.983
+comparator noise at a strobe (mV rms)    0.177    0.136    0.203    0.221
+OTA output noise at a strobe (mV rms)    0.255    0.205    0.268    0.316
+calibration read, sampled (mV rms)       0.420    0.365    0.454    0.477
+=======================================  =======  =======  =======  =======
+
+Each sample's residual is that of its own first calibration on the model, and the rates count all 1000 calibrations of each of the 30 samples. The figures come from the trim bench in the CI run of commit 9f39541 (transistor DC transfer with the OTA and trim DAC extracted, search on the model). The two-code misses come mostly from the sampled noise of the calibration read, which the search cancels as if it were offset, and at ss_hot from the small LSB (0.9 mV).
+
+The trim bench's DC-equivalent network stands in for the amplify phase. Against three transistor read lines at tt (a diagnostic run of the model bench) it gave a closed-loop gain of 0.9918 where the reads gave 0.9994, because its resistors load the OTA's outputs, and an offset at code 16 of -0.58 mV where the reads gave -0.78 mV, because it has no switch charge. The 0.2 mV is nearly the same at every code, so residual_offset, judged on the network's transfer, can differ from a real read by about that much. The same comparison at ss_cold, the worst corner, has not been run.
+
+.. image:: trim_transfer.png
+
+The plot shows one sample's transfer at tt, 1.8 V, at -40, 27 and 105 C (``make drift``). The code kept at -40 C moves the residual by at most 3.56 uV/C over eight samples (sample 8, code 12), so a column calibrated at -40 C reads 0.52 mV further off at 105 C. Calibration runs at every reset, which removes this drift for a sensor that is reset once it is warm.
+
+================  =======  =======  =======  =======  =======
+Sample (kept)     -40 C    -10 C    27 C     65 C     105 C
+================  =======  =======  =======  =======  =======
+1 (17)             -0.070    0.001    0.093    0.187    0.279
+2 (14)              0.383    0.377    0.343    0.295    0.254
+3 (14)             -0.223   -0.239   -0.305   -0.389   -0.476
+4 (19)              0.541    0.526    0.599    0.729    0.861
+5 (16)             -0.297   -0.246   -0.200   -0.168   -0.148
+6 (12)              0.569    0.533    0.416    0.259    0.097
+7 (15)             -0.546   -0.574   -0.613   -0.656   -0.704
+8 (12)              0.382    0.321    0.196    0.038   -0.134
+================  =======  =======  =======  =======  =======
+
+Residuals are in mV, from ``make drift`` on the design of commit 9f39541, run before that commit was made (transistor DC transfer with the OTA and trim DAC extracted, code kept by the model's search at -40 C).
+
+.. image:: calibration.png
+
+The calibration trace comes from the startup bench at tt (``make sim`` on commit ff41f84, whose circuits and logic are those of commit 9f39541). The output steps with each trial code of the two searches and settles at the kept code.
+
+Full exposure
+-------------
+
+``make full-exposure`` runs the whole column with the default build of the logic (10,000-tick exposure) at tt, ss_cold and ff_hot. After done, the calibration's dark read stays on the outputs through the whole first exposure, so the bench prints its droop across a full line and the drift of the floating OTA inputs (xp, xn), which shows the leakage of the hold at 105 C. Read 0 then follows the full 1 ms exposure, lit at 1 nA at tt and ss_cold and dark at ff_hot, where the floating anode leaks most (case S2 of the design review).
+
+The bench was run once at the three corners together, from a worktree of commit d46095c with the bench added, whose circuits and logic are those of commit 9f39541. Each run had used about 1 hour 45 minutes of one core without reaching its end when it was stopped to free the cores for CI, so it has no figure yet. A shortened copy with a 30-tick exposure ran to its end at ff_hot, which checks the bench's windows and measures but not the long hold.
+
+Layout
+------
+
+The OTA and the trim DAC are drawn in Magic by one Tcl script each, with the kit's device generators. The OTA's input pair is a common-centroid cross-quad, its folded sinks and CMFB-controlled loads are interdigitated, and dummies close each row. The DAC's binary units sit around one common centre with the LSB unit in the middle and dummy rows at both ends. Both pass DRC (KLayout's deck and Magic's full rules) and LVS in their own sign-off configurations (SIGNOFF PASS in the CI run of commit 9f39541), and every column bench simulates their extracted netlists (capacitance only).
+
+=========  ========  ====================================================
+Block      Area      Row on the extracted netlist, worst over four corners
+=========  ========  ====================================================
+ota        9052 um2  open-loop gain at least 46 dB: 47.7 dB (ff_hot)
+trim_dac   5370 um2  DNL at most 0.05 LSB: 0.0009 LSB (ss_hot)
+=========  ========  ====================================================
+
+.. list-table::
+
+   * - .. image:: ota_layout.png
+     - .. image:: trim_dac_layout.png

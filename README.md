@@ -19,43 +19,24 @@ The pixel's photodiode works open circuit, so its anode settles to the logarithm
 
 ## Results
 
-Every figure below comes from `signoff run signoff/satcol.toml`, called by `.ci/run` in a fresh clone of commit ff41f84 with an empty HOME on 2026-12-21, which took 80 minutes on 8 cores. The OTA and the trim DAC are simulated as their extracted layouts and every other block as its schematic, which signoff's status column calls "on the schematic". The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C) and ff_hot (1.98 V, 105 C).
+The datasheet (doc/datasheet.rst) gives the pins, operating conditions, timing, the results of every row by corner with the run that made them, the model against the transistors, the trim drift with temperature and the layouts. The short form, from `.ci/run` in a fresh clone of commit 9f39541 with an empty HOME (90 minutes on 8 cores):
 
-That run ended in SIGNOFF FAIL, for one reason outside the pending list: the gain bench had not finished after its 30 minutes at any corner while every core was busy, so the gain row has no figure there. The gain bench now has 90 minutes. Run after CI by `signoff sim signoff/satcol.toml gain` on the same design, with four other runs beside it, it took 42 minutes at ss_hot and gave a step gain of 0.801 to 0.893 there (met, 0.75 to 1.0). At tt, ss_cold and ff_hot, run together in 41 minutes, it gave 0.824 to 0.945, 0.823 to 0.950 and 0.813 to 0.899, so the gain row is met at every corner from 0.801 to 0.950 (OTA and DAC extracted).
+| Row | Limit | Worst over the corners | From |
+|---|---|---|---|
+| gain, anode 0 to 0.45 V | 0.75 to 1.0 | 0.801 (ss_hot) | whole column |
+| dark_noise | at most 0.8 mV | 0.635 mV (ff_hot) | .noise and kT/C terms |
+| settling | at most 4 us | 3.42 us at tt, ss_hot, ff_hot; open at ss_cold | whole column |
+| supply_current | at most 60 uA | open (analog 50.6 uA at tt) | whole column |
+| residual_offset, mean + 3 sigma of 30 | at most 2.5 mV | 1.629 mV (ss_cold) | DC transfer, search on the model |
+| calibration_time | at most 40 us | 19.25 us (every sample) | whole column with logic |
+| calibration_accuracy | at most 1.5 mV | 0.967 mV (ff_hot sample 2) | whole column with logic |
+| function, every corner | at most 2.5 mV | 1.428 mV (ss_cold sample 3) | whole column with logic |
+| model_agreement | at most 4 mV | 1.52 mV (tt) | model against a 1 ms transistor read |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL around the model |
+| route, setup_slack, hold_slack | 0, at least 0 ns | 0 violations, setup 43.03 ns, hold 0.121 ns | OpenROAD flow |
+| OTA gain, trim DAC DNL (drawn) | 46 dB, 0.05 LSB | 47.7 dB (ff_hot), 0.0009 LSB (ss_hot) | extracted layouts |
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| gain from anode to differential output, anode 0 to 0.45 V | at least 0.75, at most 1 |  | V/V |  |  |  | not measured |
-| dark output noise, rms, .noise plus sampled kT/C of photodiode and hold capacitors | at most 0.8 | 0.6354 | mV | ff_hot | 0.4793 | 0.6354 | met on the schematic |
-| read cycle settled to 0.5 mV, 1 pF column line, 0.5 pF on each output | at most 4 |  | us |  |  |  | not measured |
-| supply current at typical | at most 60 |  | uA |  |  |  | not measured |
-| comparator input-referred noise, rms, estimated from .noise | at most 0.5 | 0.2213 | mV | ff_hot | 0.1362 | 0.2213 | met on the schematic |
-| OTA differential loop phase margin in the amplify phase, real loads | at least 60 | 85.986 | deg | ff_hot | 85.986 | 87.018 | met on the schematic |
-| OTA common-mode loop phase margin through the switched-capacitor CMFB | at least 45 | 88.188 | deg | ff_hot | 88.188 | 88.399 | met on the schematic |
-| residual output offset after calibration, mean plus 3 sigma of 30 samples (transistor DC transfer, search on the model) | at most 2.5 | 1.2091 | mV | ss_cold, 3sigma of 30 samples | -0.50725 | 1.2091 | met on the schematic |
-| pre-trim offset inside the trim range, in every sample | at least 0 | 5.0389 | mV | ss_hot sample 25 | 5.0389 | 18.257 | met on the schematic |
-| pre-trim output offset, sigma of 30 samples (reported) | no limit | 3.2586 | mV | tt, sigma of 30 samples | 3.201 | 4.1543 | measured on the schematic (stretch) |
-| trim step at the output, mean of 30 samples (reported) | no limit | 1.1 | mV | tt, mean of 30 samples | 0.8969 | 1.2227 | measured on the schematic (stretch) |
-| calibration done after reset release at 10 MHz (transistors with logic) | at most 40 | 19.253 | us | ss_cold sample 1 | 19.253 | 19.253 | met on the schematic |
-| final code's offset minus the best code's (transistors with logic) | at most 1.5 | 0.9674 | mV | ff_hot sample 2 | 0 | 0.9674 | met on the schematic |
-| dark output offset after start-up calibration, typical | at most 2.5 | 0.4597 | mV | tt | 0.4597 | 0.4597 | met on the schematic |
-| dark output offset after start-up calibration, every corner, 3 mismatch samples | at most 2.5 | 1.4279 | mV | ss_cold sample 3 | 0.0202 | 1.4279 | met on the schematic |
-| model against transistors, response from 10 pA to 100 nA | at most 4 |  | mV |  |  |  | not measured |
-| response monotonic from 1 pA to 1 uA (model) | at least 0 |  | mV |  |  |  | not measured (stretch) |
-| self-checking bench failures | at most 0 |  |  |  |  |  | not measured |
-| outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| routing violations | at most 0 |  |  |  |  |  | not measured |
-| setup slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| hold slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| comparator offset with its crossbar, referred to the OTA outputs, sigma of 30 samples | at most 1.5 | 0.98324 | mV | ff_hot, sigma of 30 samples | 0.95575 | 0.98324 | met on the schematic |
-| dark read after done minus the kept code's offset in calibration (transistors with logic) | at most 1 | 0.9066 | mV | ff_hot sample 2 | 0.0357 | 0.9066 | met on the schematic |
-| shortest ph2 pulse of the CMFB clock with rst crossing the clock edges | at least 40 | 49.681 | ns | ss_hot | 49.681 | 49.874 | met on the schematic |
-| non-overlap from ph1 falling to ph2 rising, every pulse | at least 0.1 | 0.235 | ns | ff_hot | 0.235 | 0.4798 | met on the schematic |
-| non-overlap from ph2 falling to ph1 rising, every pulse | at least 0.1 | 0.2334 | ns | ff_hot | 0.2334 | 0.4779 | met on the schematic |
-
-Every row without a figure stands in signoff/pending. The supply bench measures 50.6 uA for the analog at tt and withholds the row's figure, because the logic runs in d_cosim and draws no current there. The settling bench settles in 3.42 us at worst at tt, ss_hot and ff_hot. At ss_cold a dark line after a bright one settles in 3.04 us, but a bright line after a dark one holds 0.56 mV from a steady bright line and never settles to 0.5 mV (three attempts in doc/failures.rst). The model, the logic bench and the flow are not built yet.
-
-residual_offset still searches the trim bench's DC transfer in Tcl, with the reset-phase term and both crossbar thresholds of each sample but without the noise at each strobe, which waits for the model (case C3 in doc/design_review.rst).
+Two rows are open in signoff/pending. At ss_cold a bright line after a dark one settles to 0.56 mV of the steady line and never to the 0.5 mV of the settling row (three attempts in doc/failures.rst). The supply row has no figure, because the routed logic in kit cells did not reach done beside the analog in its only transistor run (`make supply-routed`), and the logic drew 12.1 to 12.9 uA in calibration against the 5 uA that the budget carries. The analog alone draws 50.6 uA at tt.
 
 The main function at work, from the startup bench at tt (written by `make sim`): the search in each comparator polarity, the kept code and the dark read after done.
 
@@ -63,33 +44,36 @@ The main function at work, from the startup bench at tt (written by `make sim`):
 
 ## Drawn blocks
 
-The OTA and the trim DAC are drawn in Magic by one short Tcl script each (layout/), with the kit's own device generators and explicit wiring. Each has its own configuration of kind analog, with zero DRC errors in KLayout's deck and Magic's full rules, an LVS match, one row of its own on the extracted netlist, and a planted layout fault.
-
-| Block | Matching | Area | Row, worst over the four corners (extracted) |
-|---|---|---|---|
-| ota | input pair as a common-centroid cross-quad, folded sinks and CMFB-controlled loads interdigitated, end dummies | 9052 um2 | open-loop gain with the amplify-phase loads at least 46 dB: 47.7 dB at ff_hot, 51.0 dB at best (SIGNOFF PASS in the same CI run) |
-| trim_dac | binary units around one common centre, LSB unit at the centre, dummy rows at both ends | 5370 um2 | DNL at most 0.05 LSB: 0.0009 LSB at ss_hot (SIGNOFF PASS in the same CI run) |
-
-In signoff/satcol.toml both blocks carry their layout keys, so every bench of the column simulates their extracted netlists (capacitance only).
+The OTA and the trim DAC are drawn in Magic by one short Tcl script each (layout/), with the kit's own device generators and explicit wiring. Each has its own configuration of kind analog, with zero DRC errors in KLayout's deck and Magic's full rules, an LVS match, one row of its own on the extracted netlist, and a planted layout fault. In signoff/satcol.toml both carry their layout keys, so every bench of the column simulates their extracted netlists (capacitance only).
 
 | OTA | trim DAC |
 |---|---|
 | ![OTA layout](doc/ota_layout.png) | ![trim DAC layout](doc/trim_dac_layout.png) |
 
+## Model, logic and flow
+
+The real-number model in model/ is SystemVerilog around the logic itself (rtl/satcol_ctrl.sv). It covers the photodiode law with the kit diode's saturation current, the anode's capacitance, the read chain, the trim transfer code by code with the reset-phase term, and the comparator's threshold in each crossbar polarity. It draws the comparator's and the OTA's noise at every strobe and the sampled noise of the calibration read once per calibration, from the sample's seed. Every parameter comes from block simulations that the same bench runs at the same corner. residual_offset's search runs on it, 1000 calibrations a sample.
+
+The logic bench runs the RTL around the model with its own reference checks, and a reset test counts unknown outputs after resets at power-up, in the search and in a read cycle. The flow bench runs the kit's stock OpenROAD flow on sky130hd (flow/), routed once and timed at the slow and fast Liberty corners with a 5% derate.
+
 ## Run time
 
-CI aims at 30 minutes on 8 cores, and the run above took 80. Almost all of it is the whole-column transients of signoff/satcol.toml, each with the logic in d_cosim and one thread a run:
+CI aims at 30 minutes on 8 cores, and the run above took 90 (5376 s, every configuration: ota and trim_dac SIGNOFF PASS, satcol SIGNOFF OPEN on the two rows of signoff/pending, all five planted faults caught). Almost all of it is the whole-column transients of signoff/satcol.toml, each with the logic in d_cosim and one thread a run. A time point of the whole column costs about 14 ms of one core, and the edges of every tick need about 180 accepted time points, so a tick of calibration or reading costs about 3 seconds (a 4 us window at tt, run alone). A larger maximum step (10 ns for 2 ns) saved 9% on a whole startup run and a relative tolerance of 2e-3 9% on the window, and the trapezoidal method saved nothing, so none is used.
 
-| Bench | Runs | Time a run with every core busy |
-|---|---|---|
-| gain (calibration, then ten read cycles) | 4 | over 30 minutes (42 with five runs on the machine) |
-| settling (calibration, then five read cycles) | 4 | about 24 minutes |
-| startup (calibration, then one dark read) | 13 | about 15 minutes |
-| supply (calibration and a read cycle) | 1 | about 13 minutes |
-| trim (DC transfer and threshold searches, 30 samples a corner) | 120 | about 1 minute, 18 minutes in all |
-| logic_phase, and its planted fault | 8 | about 4 minutes |
+| Bench | Runs | Median time a run | CPU in all |
+|---|---|---|---|
+| gain (calibration, then ten read cycles) | 4 | 36 minutes | 143 minutes |
+| startup (calibration, then one dark read) | 13 | 15 minutes | 188 minutes |
+| trim (DC transfer, thresholds, noise, 1000 model calibrations) | 120 | 1 minute | 122 minutes |
+| settling (calibration, then five read cycles) | 4 | 24 minutes | 95 minutes |
+| logic_phase | 4 | 4 minutes | 18 minutes |
+| supply (calibration and a read line) | 1 | 13 minutes | 13 minutes |
+| model (block runs and five 1 ms read lines) | 1 | 12 minutes | 12 minutes |
+| comparator | 4 | 3 minutes | 12 minutes |
+| flow (OpenROAD, two cores) | 1 | 5.5 minutes | 11 minutes |
+| planted faults (model at tt, logic_phase at four corners, logic) | 6 | | about 30 minutes |
 
-The drawn OTA and DAC configurations take about 30 seconds each. Drawing the blocks made the column's transients slower, because their extracted netlists carry every wiring capacitance. Runs that are too long for CI are make targets: `make crossings` for the range crossings.
+The whole-column benches (gain, settling, startup, supply) take about 440 of the roughly 640 CPU minutes, so the 30-minute aim needs either fewer whole-column runs or a cheaper column netlist, and neither is in this release.
 
 ## Use
 
@@ -100,6 +84,10 @@ The drawn OTA and DAC configurations take about 30 seconds each. Drawing the blo
 | `make sim` | runs the whole circuit at tt from the supply ramp through calibration to a dark read, prints the calibration time, final code and residual offset, and plots the calibration into build/plots/calibration.png |
 | `make test` | runs the tcltest suite of the measurement scripts and the logic's Icarus testbench |
 | `make crossings` | runs each block's shortest bench and one startup run at the range crossings that the corners miss (recorded in doc/crossings.rst); too long for CI |
+| `make drift` | calibrates eight samples on the model at -40 C and reads them on the transistor transfer from -40 to 105 C (datasheet) |
+| `make full-exposure` | runs the whole column with the default 1 ms exposure at tt, ss_cold and ff_hot: the calibration read held over a whole line, then one read |
+| `make routed` | runs the logic through the OpenROAD flow and writes its routed netlist as SPICE instances of the kit cells into build/flow |
+| `make supply-routed` | runs the whole column at tt with the routed logic in kit cells, for the supply row |
 | `.ci/run` | installs what is missing, builds, tests and runs `signoff run` on every configuration in signoff/ |
 
 The pins, the phase timing and the valid output window are given in doc/timing.rst. The review cases and the residual budget are in doc/design_review.rst, and every design failure with its cause and fix in doc/failures.rst.
@@ -112,10 +100,11 @@ The pins, the phase timing and the valid output window are given in doc/timing.r
 | ngspice 45 with d_cosim | every bench, with the logic running in Icarus inside the transistor simulation |
 | xschem | the leaf schematics, netlisted to SPICE |
 | Magic | the OTA and trim DAC layouts; with KLayout and Netgen, the DRC, LVS and extraction that `signoff` runs |
-| Icarus Verilog | the logic in d_cosim and its testbench |
+| Icarus Verilog | the logic in d_cosim, the real-number model and the logic's testbenches |
+| OpenROAD-flow-scripts, OpenROAD and Yosys | the logic's flow on sky130hd, and the routed netlist as kit-cell SPICE |
 | Tcl 8.6 with tcltest | the measurement scripts and their tests |
-| gnuplot (Debian's gnuplot-nox) | the calibration plot of `make sim` |
-| sky130A under $PDK_ROOT | device models, xschem symbols and standard cells |
+| gnuplot (Debian's gnuplot-nox) | the plots of the calibration, the response and the trim transfer |
+| sky130A under $PDK_ROOT | device models, xschem symbols, standard cells and their Liberty |
 
 ## Layout of the repository
 
@@ -124,9 +113,11 @@ The pins, the phase timing and the valid output window are given in doc/timing.r
 | xschem/ | leaf cells, one schematic and symbol each |
 | spice/ | the readout and satcol levels, hand-written SPICE |
 | rtl/ | the calibration logic and its d_cosim wrapper |
+| model/ | the real-number model of the column, around the logic |
+| flow/ | the OpenROAD flow configuration, constraints and its run script |
 | benches/ | ngspice decks and command benches |
 | scripts/ | the Tcl measurement library |
 | layout/ | one Magic Tcl script for each drawn block |
-| signoff/ | the configurations (satcol, ota, trim_dac), the locked corners and limits, the open items in signoff/pending, and the crossings configuration that `make crossings` runs |
+| signoff/ | the configurations (satcol, ota, trim_dac), the locked corners and limits, the open items in signoff/pending, and the configurations that `make crossings`, `make full-exposure` and `make supply-routed` run |
 | tests/ | tcltest files, the logic testbench, cases/ written here, fixtures/ from elsewhere, faults/ |
-| doc/ | phase timing, design review, design failures, crossings and the plots |
+| doc/ | datasheet, phase timing, design review, design failures, crossings and the plots |

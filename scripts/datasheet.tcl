@@ -64,6 +64,20 @@ proc datasheet::values {path} {
     return $values
 }
 
+# LINES OF ONE ROW AT ONE CORNER
+# A line's place is the corner alone, or the corner followed by a sample or a statistic.
+proc datasheet::at_corner {values name corner} {
+    set found {}
+    foreach entry $values {
+        lassign $entry rowName where
+        if {$rowName ne $name} continue
+        if {$where eq $corner || [string match "$corner *" $where] || [string match "$corner,*" $where]} {
+            lappend found $entry
+        }
+    }
+    return $found
+}
+
 # WORST AT ONE CORNER
 # A row with a statistic is judged on its statistic lines ("CORNER, 3sigma of 30 samples"),
 # otherwise on every sample's line. The worst is the highest for a row with a maximum and the
@@ -72,10 +86,8 @@ proc datasheet::worst {values name corner row} {
     set statistic {}
     set plain {}
     set netlist {}
-    foreach entry $values {
+    foreach entry [datasheet::at_corner $values $name $corner] {
         lassign $entry rowName where value unit kind
-        if {$rowName ne $name} continue
-        if {$where ne $corner && ![string match "$corner *" $where] && ![string match "$corner,*" $where]} continue
         set netlist $kind
         if {[string match "*samples*" $where]} {
             lappend statistic $value
@@ -100,12 +112,9 @@ proc datasheet::worst {values name corner row} {
 proc datasheet::span {values name corner} {
     set found {}
     set netlist {}
-    foreach entry $values {
-        lassign $entry rowName where value unit kind
-        if {$rowName ne $name} continue
-        if {$where ne $corner && ![string match "$corner *" $where] && ![string match "$corner,*" $where]} continue
-        lappend found $value
-        set netlist $kind
+    foreach entry [datasheet::at_corner $values $name $corner] {
+        lappend found [lindex $entry 2]
+        set netlist [lindex $entry 4]
     }
     if {![llength $found]} {
         return {}

@@ -129,7 +129,7 @@ Review of the first whole circuit
    * - C3
      - Transient simulation is noiseless and the search on the DC transfer drew no noise. About 0.3 mV rms at each strobe flips the last decision of a pass in about 20% of searches, so about 3% of columns were expected to end two codes from the best.
      - major
-     - The real-number model draws the comparator's and the OTA's noise at every strobe and the sampled noise of the calibration read once per calibration, from the sample's seed, and residual_offset takes the RTL's kept code on it. The calibration read holds zero through both samples, so its sampled term has the four hold and feedback kT/C terms, and the column and V_CMI noise with the real zeroing switch closed, but no photodiode kT/C. Repeating the last strobes was not added, because the sampled read makes most of the tail. On 15 ff_hot samples with 1000 calibrations each (the photodiode term then still in), 0.17% of calibrations ended above 2.5 mV, 0.06% with the strobe noise removed and none with the sampled term removed. A second dark read for the crossed pass would halve the sampled term's power in the kept code, and is not built.
+     - The real-number model draws the comparator's and the OTA's noise at every strobe and the sampled noise of the calibration read once per calibration, from the sample's seed, and residual_offset takes the RTL's kept code on it. The calibration read holds zero through both samples, so its sampled term has the four hold and feedback kT/C terms, and the column and V_CMI noise with the real zeroing switch closed, but no photodiode kT/C. Repeating the last strobes was not added, because the sampled read makes most of the tail. In trim bench runs made during this work on 15 ff_hot samples with 1000 calibrations each (the photodiode term then still in), 0.17% of calibrations ended above 2.5 mV, 0.06% with the strobe noise removed and none with the sampled term removed. A second dark read for the crossed pass would halve the sampled term's power in the kept code, and is not built.
      - trim bench at every corner (1000 model calibrations a sample), printing two_code_miss_percent and over_limit_percent beside residual_mv. In the CI run of commit 9f39541, 0.20% (ss_cold) to 3.10% (ss_hot) of the calibrations ended two codes from the best, 0 to 0.027% (ff_hot) above 2.5 mV, and residual_offset was 1.434 to 1.629 mV
    * - C4
      - rst gated the CMFB clock with a plain gate, so rst falling 1.5 ns after a clock edge could leave a short ph2 pulse as the output short opens.

@@ -164,7 +164,7 @@ The first run of the logic bench around the model reported an exposure of 0 tick
 Logic view chosen by a netlist condition
 ----------------------------------------
 
-The first way to let the supply bench choose the routed logic was an ngspice ``.if`` on a parameter of the satcol subcircuit. Alone in a small deck it picked the right branch per instance, but with the kit's model files in the deck every ``.if`` made ngspice stop on undefined model parameters (rrdl, crdlm1 and others), and with the d_cosim view the branch was not taken at all. The logic is now the subcircuit ``satcol_control``, defined with d_cosim at the end of spice/satcol.spice. The supply bench includes spice/control_cells.spice, which defines it with the routed netlist's kit cells, ahead of satcol.spice, and ngspice keeps the first definition and warns that it dropped the second.
+The first way to let the supply bench choose the routed logic was an ngspice ``.if`` on a parameter of the satcol subcircuit. Alone in a small deck it picked the right branch per instance, but with the kit's model files in the deck every ``.if`` made ngspice stop on undefined model parameters (rrdl, crdlm1 and others), and with the d_cosim view the branch was not taken at all. The logic is now the subcircuit ``satcol_control``, defined with d_cosim at the end of spice/satcol.spice. The routed supply bench (benches/supply_routed.tcl, run by ``make supply-routed``) includes spice/control_cells.spice, which defines it with the routed netlist's kit cells, ahead of satcol.spice, and ngspice keeps the first definition and warns that it dropped the second.
 
 Two-code misses from the calibration read's noise
 -------------------------------------------------
@@ -198,4 +198,9 @@ The first planted circuit fault for the model row drew one C_F 22 by 20 um inste
 Supply current with the routed logic in kit cells
 -------------------------------------------------
 
-The supply bench runs the routed netlist of the logic (about 4,400 transistors) beside the analog, from the supply ramp through calibration to 20 ticks after done. With the default tolerance it had not finished after 30 minutes at tt. A relative tolerance of 3e-3 moved the analog's averages over the old d_cosim deck by 0.01 uA and cut a 3 us test from 10.5 to 6.5 minutes, but the whole run still took 43 minutes, against a target of 25. In that run the counter reached ticks 60 (rs) and 97 (share) on time, but done never rose by 23.45 us, so the bench failed. The same netlist alone in ngspice at the same tolerance, with cmp held low, raised done at 21.25 us, as it does in Icarus with the kit's Verilog models. The logic drew 12.1 to 12.9 uA in both runs, against 5 uA in the budget, because each of its 55 registers takes about 0.041 pJ from every clock cycle (kit Liberty, tt), and the whole column drew 59 to 61 uA in 1 us windows of calibration. Still open: why done does not rise beside the analog (cmp from the comparator's latch, which the d_cosim bridge cuts at half the supply, is the first suspect), the bench's run time, and the logic's clock power against the 60 uA limit.
+The routed supply bench (benches/supply_routed.tcl) runs the routed netlist of the logic (about 4,400 transistors) beside the analog, from the supply ramp through calibration to 20 ticks after done. With the default tolerance it had not finished after 30 minutes at tt. A relative tolerance of 3e-3 moved the analog's averages over the old d_cosim deck by 0.01 uA and cut a 3 us test from 10.5 to 6.5 minutes, but the whole run still took 43 minutes, against a target of 25. In that run the counter reached ticks 60 (rs) and 97 (share) on time, but done never rose by 23.45 us, so the bench failed. The same netlist alone in ngspice at the same tolerance, with cmp held low, raised done at 21.25 us, as it does in Icarus with the kit's Verilog models. The logic drew 12.1 to 12.9 uA in both runs, against 5 uA in the budget, because each of its 55 registers takes about 0.041 pJ from every clock cycle (kit Liberty, tt), and the whole column drew 59 to 61 uA in 1 us windows of calibration. Still open: why done does not rise beside the analog (cmp from the comparator's latch, which the d_cosim bridge cuts at half the supply, is the first suspect), the bench's run time, and the logic's clock power against the 60 uA limit. Because it cannot give the row a figure and takes most of an hour, the bench left CI for the ``make supply-routed`` target, and the CI supply bench still runs the logic in d_cosim and withholds idd_ua.
+
+Full-exposure bench
+-------------------
+
+The first short check of the full-exposure bench (30-tick exposure, ff_hot) stopped at its first measure, because ngspice's ``meas ... avg`` does not take a differential vector such as ``v(outp,outn)``. The bench now measures a vector made by ``let``. The second check stopped at ``wrdata``, because Tcl's ``regsub`` puts the matched text in place of every ``&`` of its replacement, and each ``echo`` line holds ``$&``. The measures now go in with ``string map``, and the third check ran to its end. The long runs at tt, ss_cold and ff_hot had each used about 1 hour 45 minutes of one core without finishing when they were stopped to free the cores for CI. With the clock running, ngspice takes about 20 or more points a tick through the quiet exposure, so a run of about 10,200 ticks needs some hours. Still open: the runs to their end.

@@ -7,6 +7,9 @@ export VERILOG_FILES = $(abspath $(SATCOL_FLOW)/../rtl/satcol_ctrl.sv)
 export SDC_FILE      = $(SATCOL_FLOW)/satcol_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# The RTL's OPENROAD_CLKGATE instances become the kit's latch clock gate only with this define.
+export VERILOG_DEFINES = -D OPENROAD_CLKGATE
+
 # CORNERS
 # The slow corner is the kit's slowest Liberty (ss, 1.60 V, -40 C) and the fast one its fastest
 # (ff, 1.95 V, 100 C). The supply range 1.62 to 1.98 V lies inside them but for the last 30 mV.
@@ -16,11 +19,14 @@ export SLOW_LIB_FILES = $(SATCOL_LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(SATCOL_LIBERTY)/sky130_fd_sc_hd__ff_100C_1v95.lib
 
 # FLOORPLAN AND REPAIR
-export CORE_UTILIZATION  = 30
+# At 30% the four clock gates' trees left two met3 spacing violations that detailed routing
+# kept for twenty iterations, so the core is given more room.
+export CORE_UTILIZATION  = 20
 export PLACE_DENSITY     = 0.60
 export HOLD_SLACK_MARGIN = 0.1
 
-# A clkbuf_4 tree is enough for 55 registers at 10 MHz, and its switching counts in the supply current.
+# A clkbuf_4 tree is enough for 55 registers behind four clock gates at 10 MHz, and its switching
+# counts in the supply current.
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_4
 
 # REPORTS

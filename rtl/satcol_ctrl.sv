@@ -106,27 +106,95 @@ module satcol_ctrl #(
     logic [4:0] kept;
     assign kept = 5'(({1'b0, code_straight} + {1'b0, decided} + 6'd1) >> 1);
 
-    always_ff @(posedge clk or negedge reset_n) begin
+    // NEXT TRIAL CODE
+    // The kept code goes out on the last decision, code 16 ends the straight pass.
+    logic [4:0] next_code;
+
+    always_comb begin
+        if (tick == TICK_KEEP)          next_code = kept;
+        else if (decided_bit == 3'd4)   next_code = 5'd16;
+        else                            next_code = decided | (5'd8 >> decided_bit);
+    end
+
+    // CLOCK GATES
+    // Each register group gets only the edges on which it can change, because every register
+    // takes about 0.04 pJ from each clock cycle and the logic has 5 uA of the supply budget.
+    // Every group still tests its own enable, so a gate held open changes no state.
+    logic dark_read;
+    logic calibration_clk, search_clk, phase_clk, position_clk;
+
+    assign dark_read = (tick >= TICK_RS) && (tick <= TICK_SHARE);
+
+    OPENROAD_CLKGATE calibration_gate (.CK(clk), .E(calibrating), .GCK(calibration_clk));
+    OPENROAD_CLKGATE search_gate (.CK(clk), .E(calibrating && decide), .GCK(search_clk));
+    OPENROAD_CLKGATE phase_gate (
+        .CK  (clk),
+        .E   (calibrating ? (dark_read || decide) : (position <= POSITION_BITS'(POS_ZERO_OFF))),
+        .GCK (phase_clk)
+    );
+    OPENROAD_CLKGATE position_gate (.CK(clk), .E(!calibrating || tick == TICK_DONE), .GCK(position_clk));
+
+    // SEQUENCE
+    always_ff @(posedge calibration_clk or negedge reset_n) begin
         if (!reset_n) begin
-            calibrating   <= 1'b1;
-            tick          <= 8'(TICK_FIRST);
-            position      <= '0;
-            code          <= '0;
-            code_straight <= '0;
-            zero   <= 1'b1;
-            rs     <= 1'b0;
-            rd1    <= 1'b0;
-            rd2    <= 1'b0;
-            top    <= 1'b1;
-            share  <= 1'b0;
-            rst    <= 1'b1;
-            pol    <= 1'b0;
-            strobe <= 1'b0;
-            trim   <= 5'd16;
-            dac    <= 5'd16;
-            done   <= 1'b0;
+            calibrating <= 1'b1;
+            tick        <= 8'(TICK_FIRST);
+            pol         <= 1'b0;
+            strobe      <= 1'b0;
+            done        <= 1'b0;
         end else if (calibrating) begin
             tick <= tick + 8'd1;
+
+            // strobe and decision
+            // The comparator's latch holds cmp after the strobe falls, so the decision and the next
+            // trial code share the edge that ends the strobe.
+            if (tick >= TICK_SEARCH && tick < TICK_KEEP && slot_tick == 3'd7) begin
+                strobe <= 1'b1;
+            end
+            if (decide) begin
+                strobe <= 1'b0;
+            end
+
+            if (tick == TICK_SEARCH + POL_TICKS + 1) begin
+                pol <= 1'b1;
+            end
+
+            if (tick == TICK_DONE) begin
+                done        <= 1'b1;
+                calibrating <= 1'b0;
+            end
+        end
+    end
+
+    // SEARCH
+    always_ff @(posedge search_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            code          <= '0;
+            code_straight <= '0;
+            trim          <= 5'd16;
+        end else if (calibrating && decide) begin
+            trim <= next_code;
+            if (tick != TICK_KEEP && decided_bit == 3'd4) begin
+                code_straight <= decided;
+                code          <= '0;
+            end else begin
+                code <= decided;
+            end
+        end
+    end
+
+    // PHASES
+    always_ff @(posedge phase_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            zero  <= 1'b1;
+            rs    <= 1'b0;
+            rd1   <= 1'b0;
+            rd2   <= 1'b0;
+            top   <= 1'b1;
+            share <= 1'b0;
+            rst   <= 1'b1;
+            dac   <= 5'd16;
+        end else if (calibrating) begin
 
             // dark read with zero held
             // Both bottom plates are first brought to the column, as a previous line leaves them,
@@ -145,42 +213,10 @@ module satcol_ctrl #(
                 default: ;
             endcase
 
-            // trial bit, strobe, decision
-            // The comparator's latch holds cmp after the strobe falls, so the decision and the next
-            // trial code share the edge that ends the strobe.
-            if (tick >= TICK_SEARCH && tick < TICK_KEEP && slot_tick == 3'd7) begin
-                strobe <= 1'b1;
-            end
-
             if (decide) begin
-                strobe <= 1'b0;
-                if (tick == TICK_KEEP) begin
-                    code <= decided;
-                    trim <= kept;
-                    dac  <= kept;
-                end else if (decided_bit == 3'd4) begin
-                    code_straight <= decided;
-                    code <= '0;
-                    trim <= 5'd16;
-                    dac  <= 5'd16;
-                end else begin
-                    code <= decided;
-                    trim <= decided | (5'd8 >> decided_bit);
-                    dac  <= decided | (5'd8 >> decided_bit);
-                end
-            end
-
-            if (tick == TICK_SEARCH + POL_TICKS + 1) begin
-                pol <= 1'b1;
-            end
-
-            if (tick == TICK_DONE) begin
-                done        <= 1'b1;
-                calibrating <= 1'b0;
-                position    <= POSITION_BITS'(POS_ZERO_OFF);
+                dac <= next_code;
             end
         end else begin
-            position <= (position == POSITION_BITS'(LINE_TICKS - 1)) ? '0 : position + 1'b1;
 
             // read cycle
             // The DAC sits at code 16 while the short carries the OTA's output current, as it does in
@@ -212,4 +248,36 @@ module satcol_ctrl #(
         end
     end
 
+    // READ CYCLE POSITION
+    always_ff @(posedge position_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            position <= '0;
+        end else if (calibrating) begin
+            if (tick == TICK_DONE) begin
+                position <= POSITION_BITS'(POS_ZERO_OFF);
+            end
+        end else begin
+            position <= (position == POSITION_BITS'(LINE_TICKS - 1)) ? '0 : position + 1'b1;
+        end
+    end
+
 endmodule
+
+`ifndef SYNTHESIS
+// CLOCK GATE
+// Synthesis takes the flow's own OPENROAD_CLKGATE, which it maps to the kit's latch clock gate.
+module OPENROAD_CLKGATE (
+    input  logic CK,
+    input  logic E,
+    output logic GCK
+);
+
+    logic enable;
+
+    always_latch begin
+        if (!CK) enable = E;
+    end
+    assign GCK = CK & enable;
+
+endmodule
+`endif

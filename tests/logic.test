@@ -95,7 +95,7 @@ test model-unreset-output {an output left out of the reset is counted as unknown
     close $handle
     set rtl [file join $work unreset_ctrl.sv]
     set handle [open $rtl w]
-    puts $handle [string map {"pol    <= 1'b0;" ""} $text]
+    puts $handle [string map {"pol         <= 1'b0;" ""} $text]
     close $handle
     set counts [logic::counts [model_bench unreset $rtl "18.01 1.5 18" 18] {failures unknown_outputs}]
     expr {[dict get $counts unknown_outputs] > 0}

@@ -60,9 +60,8 @@ set vectors {i(vsupply) i(v.xdut.xlogic.vlogic) v(done) v(rst_n) v(xdut.rs_b) v(
 set stop [expr {[column::tick $column::doneTick] + ($exposureTicks + 2) * $period}]
 set deck [column::deck $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) none $vdd dark $stop $vectors]
 # The kit-cell logic is included ahead of satcol.spice, so its satcol_control replaces the d_cosim one.
-# Its 4,400 transistors make each time point about eight times dearer, so the relative tolerance
-# is 3e-3 instead of 1e-3. With the logic in d_cosim, the same change moved the analog's averages
-# over calibration and over a whole short line by 0.01 uA (tt, schematic with drawn OTA and DAC).
+# The deck keeps the default tolerance: at reltol 3e-3 the kit cells' registers took falling clock
+# edges for rising ones in time steps of 0.4 ns, and done came five ticks late.
 set satcol ".include [file join $root spice satcol.spice]"
 set count 0
 set lines {}
@@ -71,17 +70,13 @@ foreach line [split $deck \n] {
         incr count
         continue
     }
-    if {$line eq ".options method=gear klu"} {
-        set line "$line reltol=3e-3"
-        incr count
-    }
     if {$line eq $satcol} {
         lappend lines ".include [file join $root spice control_cells.spice]" ".include $routed"
         incr count
     }
     lappend lines $line
 }
-if {$count != 3} {
+if {$count != 2} {
     fail "the column deck no longer has the lines this bench changes"
 }
 if {[catch {column::simulate $folder supply [join $lines \n] $vectors} waves]} {
@@ -105,6 +100,11 @@ set readStart [first_after $times [dict get $waves v(xdut.rs_b)] $half fall $rel
 set readEnd [first_after $times [dict get $waves v(xdut.share)] $half rise $released]
 if {$done eq {} || $readStart eq {} || $readEnd eq {} || $readEnd > $done} {
     fail "the calibration's dark read and done not seen after reset release"
+}
+# A register that misses or doubles a clock edge moves done off its tick.
+set expected [column::tick $column::doneTick]
+if {abs($done - $expected) > 0.25 * $period} {
+    fail "done rose at [format %.3f [expr {1e6 * $done}]] us, not at tick $column::doneTick ([format %.3f [expr {1e6 * $expected}]] us)"
 }
 set exposureEnd [expr {$done + $exposureTicks * $period}]
 

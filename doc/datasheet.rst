@@ -81,7 +81,7 @@ cmfb_gap_fall         >= 0.1           ns    0.2936            0.4779           
 
 The last column gives the netlist in sign-off's terms. "schematic" means every block as its schematic except the OTA and trim DAC, which are simulated as their extracted layouts, and "configured" marks the benches that simulate no transistor netlist of their own corner (logic, flow). model_agreement, monotonic and the search of residual_offset run on the real-number model, and every other figure comes from transistors. Rows with one figure are held at tt alone by the specification.
 
-Two rows are open, and sign-off keeps no figure of either. The settling bench settled in 3.40 us at tt, 3.42 us at ss_hot and 3.39 us at ff_hot in the same run, but at ss_cold a bright line after a dark one holds 0.56 mV from the steady bright line and never settles to 0.5 mV (three attempts in doc/failures.rst). supply_current has no figure, because the CI bench runs the logic in d_cosim and the routed logic in kit cells has not yet run beside the analog to done (``make supply-routed``). In that run the logic drew 12.1 to 12.9 uA during calibration, and the analog alone draws 50.6 uA at tt.
+Two rows are open, and sign-off keeps no figure of either. The settling bench settled in 3.40 us at tt, 3.42 us at ss_hot and 3.39 us at ff_hot in the same run, but at ss_cold a bright line after a dark one holds 0.56 mV from the steady bright line and never settles to 0.5 mV (three attempts in doc/failures.rst). supply_current has no figure, because the CI bench runs the logic in d_cosim, and the analog alone draws 50.6 uA at tt. The routed logic in kit cells beside the analog (``make supply-routed``) has not yet raised done on its tick. Before the logic's clock gates it drew 12.1 to 12.9 uA during calibration. After them, a run at a relative tolerance of 3e-3 gave the logic 9.4 uA over calibration and 7.7 uA after done, but its registers took falling clock edges for rising ones and done came five ticks late, so those figures are not kept.
 
 Response
 --------
@@ -128,7 +128,9 @@ calibration read, sampled (mV rms)       0.420    0.365    0.454    0.477
 
 Each sample's residual is that of its own first calibration on the model, and the rates count all 1000 calibrations of each of the 30 samples. The figures come from the trim bench in the CI run of commit 9f39541 (transistor DC transfer with the OTA and trim DAC extracted, search on the model). The two-code misses come mostly from the sampled noise of the calibration read, which the search cancels as if it were offset, and at ss_hot from the small LSB (0.9 mV).
 
-The trim bench's DC-equivalent network stands in for the amplify phase. Against three transistor read lines at tt (a diagnostic run of the model bench) it gave a closed-loop gain of 0.9918 where the reads gave 0.9994, because its resistors load the OTA's outputs, and an offset at code 16 of -0.58 mV where the reads gave -0.78 mV, because it has no switch charge. The 0.2 mV is nearly the same at every code, so residual_offset, judged on the network's transfer, can differ from a real read by about that much. The same comparison at ss_cold, the worst corner, has not been run.
+The trim bench's DC-equivalent network stands in for the amplify phase. Against three transistor read lines at tt (a diagnostic run of the model bench) it gave a closed-loop gain of 0.9918 where the reads gave 0.9994, because its resistors load the OTA's outputs, and an offset at code 16 of -0.58 mV where the reads gave -0.78 mV, because it has no switch charge. The 0.2 mV is nearly the same at every code, so residual_offset, judged on the network's transfer, can differ from a real read by about that much.
+
+At ss_cold, the worst corner, the same comparison gave an offset at code 16 of -0.23 mV on the network (trim bench, nominal sample) against -0.81 mV in the reads (model bench at ss_cold, three read lines), a difference of 0.59 mV, and a read gain of 1.0017. The network's gain was not measured at ss_cold. A difference that is the same at every code moves the code that the search keeps, as a real calibration would, and leaves the residual's spread alone, so it costs only trim range, of which 18.6 mV is left at ss_cold. Both runs were made outside CI on the schematic with the OTA and trim DAC extracted (``signoff sim`` of the trim and model benches at ss_cold, no mismatch).
 
 .. image:: trim_transfer.png
 

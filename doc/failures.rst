@@ -204,3 +204,18 @@ Full-exposure bench
 -------------------
 
 The first short check of the full-exposure bench (30-tick exposure, ff_hot) stopped at its first measure, because ngspice's ``meas ... avg`` does not take a differential vector such as ``v(outp,outn)``. The bench now measures a vector made by ``let``. The second check stopped at ``wrdata``, because Tcl's ``regsub`` puts the matched text in place of every ``&`` of its replacement, and each ``echo`` line holds ``$&``. The measures now go in with ``string map``, and the third check ran to its end. The long runs at tt, ss_cold and ff_hot had each used about 1 hour 45 minutes of one core without finishing when they were stopped to free the cores for CI. With the clock running, ngspice takes about 20 or more points a tick through the quiet exposure, so a run of about 10,200 ticks needs some hours. Still open: the runs to their end.
+
+Simulator options against CI time
+---------------------------------
+
+The whole-column benches take about 200 time points a tick at tt, about 70 at each clock edge while the phase driver's kit cells switch and the rest at the 2 ns step that ``tran 2n`` allows. Two options that cut the run time changed the figures. On the first 4 us of the startup deck, ``bypass=1`` took 72 s against 101 s, and ``chgtol=1e-13`` with it took 28 s, but over the whole startup bench at tt they moved the calibrated dark read from 0.46 mV to -0.52 mV and 1.20 mV, and the read gap from 0.07 mV to 0.60 mV and 1.05 mV. A run with reltol 5e-4 and chgtol 3e-15 gave the same figures as the default options within 0.0003 mV, so the default options stay and the shorter runs were not taken. The full-exposure runs, about 20,000 ticks each, need some 4 million points at this rate, which is why none has finished.
+
+Routing the clock-gated logic
+-----------------------------
+
+Once the logic's registers were split behind four clock gates, the flow at 30% core utilization left two met3 spacing violations that detailed routing kept through twenty iterations. At 20% the block routes with no violation, with 45.1 ns setup slack at the slow corner and 0.10 ns hold slack at the fast one (``make routed``).
+
+Registers that took falling clock edges
+---------------------------------------
+
+With the registers behind four clock gates, the routed logic in kit cells (4,604 transistors) ran beside the analog at tt at a relative tolerance of 3e-3 for 54 minutes. Done rose at 21.75 us, five ticks after its tick, and only eight of the ten strobes came. The tick counter's lowest bit fell with the falling clock edge at 3.50 and 3.60 us, where ngspice crossed the 1 ns edge in three steps of up to 0.36 ns, so the register's master and slave moved within one step. The logic drew 9.4 uA over calibration and 7.7 uA after done in that run, and the whole column 55.5 uA over calibration, but these figures are not kept. The bench now keeps the default tolerance and fails unless done rises on its tick.

@@ -112,6 +112,36 @@ CMFB clock
 
 The phase driver makes the non-overlapping CMFB phases from clk only while rst is high, that is while the outputs are shorted. The kit's latch clock gate takes rst while clk is low, so a refresh starts and stops on whole ph2 pulses although rst moves about 1.5 ns after a clock edge. At every other time the refresh capacitors rest on V_OCM and V_BCM (ph1), so they never load the outputs differentially. A refresh at the 10 MHz clock during the amplify phase would ripple a 0.4 V output by about 15 mV peak to peak. Each line refreshes the common-mode level for 29 ticks, and the sense capacitors hold it through the hold.
 
+Logic clock gates
+-----------------
+
+The sequencer's registers sit in four groups, each behind a latch clock gate (the kit's
+sky130_fd_sc_hd__dlclkp_1 after synthesis), so a group is clocked only on the ticks where it can
+change. Every register takes about 0.04 pJ from each clock cycle it sees, and the logic has 5 uA
+of the supply budget.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Registers
+     - Clocked
+   * - calibration
+     - calibrating, tick, pol, strobe, done
+     - every tick until done
+   * - search
+     - code, code_straight, trim
+     - the ten decision ticks and the keep tick
+   * - phases
+     - zero, rs, rd1, rd2, top, share, rst, dac
+     - ticks 60 to 97 and the decisions in calibration, positions 0 to 34 of a line
+   * - position
+     - position
+     - every tick after done, and the done tick
+
+Only the reset synchronizer's two registers see every edge. Each group still tests its own
+enable in its logic, so a gate held open would change no state.
+
 Reset
 -----
 

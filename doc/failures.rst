@@ -218,4 +218,4 @@ Once the logic's registers were split behind four clock gates, the flow at 30% c
 Registers that took falling clock edges
 ---------------------------------------
 
-With the registers behind four clock gates, the routed logic in kit cells (4,604 transistors) ran beside the analog at tt at a relative tolerance of 3e-3 for 54 minutes. Done rose at 21.75 us, five ticks after its tick, and only eight of the ten strobes came. The tick counter's lowest bit fell with the falling clock edge at 3.50 and 3.60 us, where ngspice crossed the 1 ns edge in three steps of up to 0.36 ns, so the register's master and slave moved within one step. The logic drew 9.4 uA over calibration and 7.7 uA after done in that run, and the whole column 55.5 uA over calibration, but these figures are not kept. The bench now keeps the default tolerance and fails unless done rises on its tick.
+With the registers behind four clock gates, the routed logic in kit cells (4,604 transistors) ran beside the analog at tt at a relative tolerance of 3e-3 for 54 minutes. Done rose at 21.75 us, five ticks after its tick, and nine strobes came where ten are due. The tick counter's lowest bit fell with the falling clock edge at 3.50 and 3.60 us, where ngspice crossed the 1 ns edge in three steps of up to 0.36 ns, so the register's master and slave moved within one step. The logic drew 9.4 uA over calibration and 7.7 uA after done in that run, and the whole column 55.5 uA over calibration, but these figures are not kept. The bench now keeps the default tolerance and fails unless done rises on its tick.

@@ -45,7 +45,7 @@ The logic runs lines of ``EXPOSURE + 19`` ticks, 10,019 ticks (1.0019 ms) by def
 Results
 -------
 
-Every row of the specification and the project's own rows, worst at each corner, from the CI run of commit 9f39541 (``.ci/run`` in a fresh clone with an empty HOME, 2026-12-21). A sampled row shows its statistic over 30 or 3 mismatch samples, and any other row its worst sample. The table is written by ``tclsh scripts/datasheet.tcl build/signoff/satcol/spec/values.csv signoff/satcol.limits.toml signoff/satcol.toml`` from that run's values.
+Every row of the specification and the project's own rows, worst at each corner, from the CI run of commit ae8a943 (``.ci/run`` in a fresh clone with an empty HOME, 2026-12-21). Every figure but the logic's slack is the same as in the CI run of commit 9f39541, before the logic's clock gates. A sampled row shows its statistic over 30 or 3 mismatch samples, and any other row its worst sample. The table is written by ``tclsh scripts/datasheet.tcl build/signoff/satcol/spec/values.csv signoff/satcol.limits.toml signoff/satcol.toml`` from that run's values.
 
 ====================  ===============  ====  ================  ================  ================  ================  ==========
 Row                   Limit            Unit  tt                ss_cold           ss_hot            ff_hot            Netlist
@@ -70,8 +70,8 @@ monotonic             >= 0             mV    3.739             --               
 logic_bench           <= 0             --    0                 --                --                --                configured
 logic_reset           <= 0             --    0                 --                --                --                configured
 route                 <= 0             --    0                 --                --                --                configured
-setup_slack           >= 0             ns    43.03             --                --                --                configured
-hold_slack            >= 0             ns    0.1211            --                --                --                configured
+setup_slack           >= 0             ns    45.13             --                --                --                configured
+hold_slack            >= 0             ns    0.1033            --                --                --                configured
 comparator_offset     <= 1.5           mV    0.9655            0.9557            0.983             0.9832            schematic
 read_gap              <= 1.0           mV    0.5074            0.4178            0.3685            0.9066            schematic
 cmfb_ph2_width        >= 40            ns    49.85             49.7              49.68             49.87             schematic
@@ -81,7 +81,7 @@ cmfb_gap_fall         >= 0.1           ns    0.2936            0.4779           
 
 The last column gives the netlist in sign-off's terms. "schematic" means every block as its schematic except the OTA and trim DAC, which are simulated as their extracted layouts, and "configured" marks the benches that simulate no transistor netlist of their own corner (logic, flow). model_agreement, monotonic and the search of residual_offset run on the real-number model, and every other figure comes from transistors. Rows with one figure are held at tt alone by the specification.
 
-Two rows are open, and sign-off keeps no figure of either. The settling bench settled in 3.40 us at tt, 3.42 us at ss_hot and 3.39 us at ff_hot in the same run, but at ss_cold a bright line after a dark one holds 0.56 mV from the steady bright line and never settles to 0.5 mV (three attempts in doc/failures.rst). supply_current has no figure, because the CI bench runs the logic in d_cosim, and the analog alone draws 50.6 uA at tt. The routed logic in kit cells beside the analog (``make supply-routed``) has not yet raised done on its tick. Before the logic's clock gates it drew 12.1 to 12.9 uA during calibration. After them, a run at a relative tolerance of 3e-3 gave the logic 9.4 uA over calibration and 7.7 uA after done, but its registers took falling clock edges for rising ones and done came five ticks late, so those figures are not kept.
+Two rows are open, and sign-off keeps no figure of either. The settling bench settled in 3.40 us at tt, 3.42 us at ss_hot and 3.39 us at ff_hot in the same run, but at ss_cold a bright line after a dark one holds 0.56 mV from the steady bright line and never settles to 0.5 mV (three attempts in doc/failures.rst). supply_current has no figure, because the CI bench runs the logic in d_cosim, and the analog alone draws 50.6 uA at tt. The routed logic in kit cells beside the analog (``make supply-routed``) has not yet raised done on its tick. Before the logic's clock gates it drew 12.1 to 12.9 uA during calibration. After them, a run at a relative tolerance of 3e-3 gave the logic 9.4 uA over calibration and 7.7 uA after done, but its registers took falling clock edges for rising ones and done came five ticks late, so those figures are not kept. At the default tolerance done came 30 ticks early.
 
 Response
 --------

@@ -19,7 +19,7 @@ The pixel's photodiode works open circuit, so its anode settles to the logarithm
 
 ## Results
 
-The datasheet (doc/datasheet.rst) gives the pins, operating conditions, timing, the results of every row by corner with the run that made them, the model against the transistors, the trim drift with temperature and the layouts. The short form, from `.ci/run` in a fresh clone of commit 9f39541 with an empty HOME (90 minutes on 8 cores):
+The datasheet (doc/datasheet.rst) gives the pins, operating conditions, timing, the results of every row by corner with the run that made them, the model against the transistors, the trim drift with temperature and the layouts. The short form, from `.ci/run` in a fresh clone of commit ae8a943 with an empty HOME (102 minutes on 8 cores, with routed-logic runs on one more thread beside it):
 
 | Row | Limit | Worst over the corners | From |
 |---|---|---|---|
@@ -33,10 +33,10 @@ The datasheet (doc/datasheet.rst) gives the pins, operating conditions, timing, 
 | function, every corner | at most 2.5 mV | 1.428 mV (ss_cold sample 3) | whole column with logic |
 | model_agreement | at most 4 mV | 1.52 mV (tt) | model against a 1 ms transistor read |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL around the model |
-| route, setup_slack, hold_slack | 0, at least 0 ns | 0 violations, setup 43.03 ns, hold 0.121 ns | OpenROAD flow |
+| route, setup_slack, hold_slack | 0, at least 0 ns | 0 violations, setup 45.13 ns, hold 0.103 ns | OpenROAD flow |
 | OTA gain, trim DAC DNL (drawn) | 46 dB, 0.05 LSB | 47.7 dB (ff_hot), 0.0009 LSB (ss_hot) | extracted layouts |
 
-Two rows are open in signoff/pending. At ss_cold a bright line after a dark one settles to 0.56 mV of the steady line and never to the 0.5 mV of the settling row (three attempts in doc/failures.rst). The supply row has no figure, because the CI supply bench runs the logic in d_cosim, and the analog alone draws 50.6 uA at tt. The logic's registers now sit behind four clock gates (doc/timing.rst). The routed logic in kit cells beside the analog (`make supply-routed`) drew 12.1 to 12.9 uA in calibration before the gates, and neither run so far, before or after them, raised done on its tick: at a relative tolerance of 3e-3 the registers took falling clock edges for rising ones. The bench now keeps the default tolerance and fails unless done rises on its tick.
+Two rows are open in signoff/pending. At ss_cold a bright line after a dark one settles to 0.56 mV of the steady line and never to the 0.5 mV of the settling row (three attempts in doc/failures.rst). The supply row has no figure, because the CI supply bench runs the logic in d_cosim, and the analog alone draws 50.6 uA at tt. The logic's registers now sit behind four clock gates (doc/timing.rst). The routed logic in kit cells beside the analog (`make supply-routed`) drew 12.1 to 12.9 uA in calibration before the gates, and no run so far, before or after them, raised done on its tick: the tick counter came five ticks late at a relative tolerance of 3e-3 and 30 ticks early at the default tolerance. The bench fails unless done rises on its tick.
 
 The main function at work, from the startup bench at tt (written by `make sim`): the search in each comparator polarity, the kept code and the dark read after done.
 
@@ -58,7 +58,7 @@ The logic bench runs the RTL around the model with its own reference checks, and
 
 ## Run time
 
-CI aims at 30 minutes on 8 cores, and the run above took 90 (5376 s, every configuration: ota and trim_dac SIGNOFF PASS, satcol SIGNOFF OPEN on the two rows of signoff/pending, all five planted faults caught). Almost all of it is the whole-column transients of signoff/satcol.toml, each with the logic in d_cosim and one thread a run. A time point of the whole column costs about 14 ms of one core, and the edges of every tick need about 180 accepted time points, so a tick of calibration or reading costs about 3 seconds (a 4 us window at tt, run alone). A larger maximum step (10 ns for 2 ns) saved 9% on a whole startup run and a relative tolerance of 2e-3 9% on the window, and the trapezoidal method saved nothing. Device bypass and a looser charge tolerance cut the window's time by 29% and 72% but moved the calibrated dark read at tt by 1 mV and 0.7 mV, where a tighter tolerance moved it by less than 0.001 mV, so none is used (doc/failures.rst).
+CI aims at 30 minutes on 8 cores. The run above took 102 minutes (6108 s, every configuration: ota and trim_dac SIGNOFF PASS, satcol SIGNOFF OPEN on the two rows of signoff/pending, all five planted faults caught), and the CI run of commit 9f39541, alone on the machine, took 90 (5376 s). The bench times below are from that run. Almost all of the time goes to the whole-column transients of signoff/satcol.toml, each with the logic in d_cosim and one thread a run. A time point of the whole column costs about 14 ms of one core, and the edges of every tick need about 180 accepted time points, so a tick of calibration or reading costs about 3 seconds (a 4 us window at tt, run alone). A larger maximum step (10 ns for 2 ns) saved 9% on a whole startup run and a relative tolerance of 2e-3 9% on the window, and the trapezoidal method saved nothing. Device bypass and a looser charge tolerance cut the window's time by 29% and 72% but moved the calibrated dark read at tt by 1 mV and 0.7 mV, where a tighter tolerance moved it by less than 0.001 mV, so none is used (doc/failures.rst).
 
 | Bench | Runs | Median time a run | CPU in all |
 |---|---|---|---|

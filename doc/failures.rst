@@ -220,4 +220,6 @@ Registers that took falling clock edges
 
 With the registers behind four clock gates, the routed logic in kit cells (4,604 transistors) ran beside the analog at tt at a relative tolerance of 3e-3 for 54 minutes. Done rose at 21.75 us, five ticks after its tick, and nine strobes came where ten are due. The tick counter's lowest bit fell with the falling clock edge at 3.50 and 3.60 us, where ngspice crossed the 1 ns edge in three steps of up to 0.36 ns, so the register's master and slave moved within one step. The logic drew 9.4 uA over calibration and 7.7 uA after done in that run, and the whole column 55.5 uA over calibration, but these figures are not kept. The bench now keeps the default tolerance and fails unless done rises on its tick.
 
-At the default tolerance the same run took about 85 minutes of one core beside CI, and the counter ran ahead instead: rs rose on tick 60, but share came four ticks early (11.35 us) and done 30 ticks early (18.25 us). The tolerance is therefore not the whole cause. Still open: a run that saves the counter's bits, the gated clocks at the registers and the clock gates' pins, to find where the extra edges come from. The same netlist alone in ngspice, with cmp held low, counted correctly before the gates were added.
+At the default tolerance the same run took about 85 minutes of one core beside CI, and the counter ran ahead instead: rs rose on tick 60, but share came four ticks early (11.35 us) and done 30 ticks early (18.25 us). The tolerance is therefore not the whole cause. The same netlist alone in ngspice, with cmp held low, counted correctly before the gates were added.
+
+A run to 12 us at the default tolerance, saving the counter's bits and the gated clocks, showed where the counts go wrong. At 8 of about 100 rising edges the counter kept a bit at 1 that should have cleared (19 to 22 at 4.05 us, 27 to 29, 35 to 39), and once it dropped a bit between edges. ngspice crossed each 1 ns clock edge in about five time points, and the clock tree, the gated clocks and the counter's lowest bit all switched within one step of 0.18 ns. The kit cells' nodes hold a few fC, less than the default charge tolerance of 10 fC, so the truncation error barely limits their steps, and a register's master and slave can move within one step. The likely fix is a charge tolerance below the cells' node charge (for example chgtol 1e-16), which the startup deck suggests costs two to three times the points at every edge. That run, and a bench short enough for CI, are still open.

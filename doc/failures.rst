@@ -223,3 +223,8 @@ With the registers behind four clock gates, the routed logic in kit cells (4,604
 At the default tolerance the same run took about 85 minutes of one core beside CI, and the counter ran ahead instead: rs rose on tick 60, but share came four ticks early (11.35 us) and done 30 ticks early (18.25 us). The tolerance is therefore not the whole cause. The same netlist alone in ngspice, with cmp held low, counted correctly before the gates were added.
 
 A run to 12 us at the default tolerance, saving the counter's bits and the gated clocks, showed where the counts go wrong. At 8 of about 100 rising edges the counter kept a bit at 1 that should have cleared (19 to 22 at 4.05 us, 27 to 29, 35 to 39), and once it dropped a bit between edges. ngspice crossed each 1 ns clock edge in about five time points, and the clock tree, the gated clocks and the counter's lowest bit all switched within one step of 0.18 ns. The kit cells' nodes hold a few fC, less than the default charge tolerance of 10 fC, so the truncation error barely limits their steps, and a register's master and slave can move within one step. The likely fix is a charge tolerance below the cells' node charge (for example chgtol 1e-16), which the startup deck suggests costs two to three times the points at every edge. That run, and a bench short enough for CI, are still open.
+
+Logic path in a folder with capitals
+------------------------------------
+
+A copy of the project in /work/varB ran the startup bench with the logic absent: ngspice reported the d_cosim model with 0 inputs and 0 outputs, and done never rose. ngspice lowercases the deck's text, the quoted ``sim_args`` path included, so the compiled logic was looked for in /work/varb. The project must therefore sit in a folder whose path has no capital letter. The same copy under a lowercase name ran normally.

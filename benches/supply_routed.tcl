@@ -60,8 +60,9 @@ set vectors {i(vsupply) i(v.xdut.xlogic.vlogic) v(done) v(rst_n) v(xdut.rs_b) v(
 set stop [expr {[column::tick $column::doneTick] + ($exposureTicks + 2) * $period}]
 set deck [column::deck $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) none $vdd dark $stop $vectors]
 # The kit-cell logic is included ahead of satcol.spice, so its satcol_control replaces the d_cosim one.
-# The deck keeps the default tolerance: at reltol 3e-3 the kit cells' registers took falling clock
-# edges for rising ones in time steps of 0.4 ns, and done came five ticks late.
+# The deck keeps the default tolerance. At reltol 3e-3 the kit cells' registers took falling clock
+# edges for rising ones in time steps of 0.4 ns and done came five ticks late, and at the default
+# tolerance done still came 30 ticks early, so the check on done's tick below stays.
 set satcol ".include [file join $root spice satcol.spice]"
 set count 0
 set lines {}

@@ -208,7 +208,7 @@ The first short check of the full-exposure bench (30-tick exposure, ff_hot) stop
 Simulator options against CI time
 ---------------------------------
 
-The whole-column benches take about 200 time points a tick at tt, about 70 at each clock edge while the phase driver's kit cells switch and the rest at the 2 ns step that ``tran 2n`` allows. Two options that cut the run time changed the figures. On the first 4 us of the startup deck, ``bypass=1`` took 72 s against 101 s, and ``chgtol=1e-13`` with it took 28 s, but over the whole startup bench at tt they moved the calibrated dark read from 0.46 mV to -0.52 mV and 1.20 mV, and the read gap from 0.07 mV to 0.60 mV and 1.05 mV. A run with reltol 5e-4 and chgtol 3e-15 gave the same figures as the default options within 0.0003 mV, so the default options stay and the shorter runs were not taken. The full-exposure runs, about 20,000 ticks each, need some 4 million points at this rate, which is why none has finished.
+The whole-column benches take about 200 time points a tick at tt, about 70 at each clock edge while the phase driver's kit cells switch and the rest at the 2 ns step that ``tran 2n`` allows. Two options that cut the run time changed the figures. On the first 4 us of the startup deck, ``bypass=1`` took 72 s against 101 s, and ``chgtol=1e-13`` with it took 28 s, but over the whole startup bench at tt (schematic with the OTA and trim DAC extracted, logic in d_cosim) they moved the calibrated dark read from 0.46 mV to -0.52 mV and 1.20 mV, and the read gap from 0.07 mV to 0.60 mV and 1.05 mV. A run with reltol 5e-4 and chgtol 3e-15 gave the same figures as the default options within 0.0003 mV, so the default options stay and the shorter runs were not taken. The full-exposure runs, about 20,000 ticks each, need some 4 million points at this rate, which is why none has finished.
 
 Routing the clock-gated logic
 -----------------------------
@@ -218,7 +218,7 @@ Once the logic's registers were split behind four clock gates, the flow at 30% c
 Registers that took falling clock edges
 ---------------------------------------
 
-With the registers behind four clock gates, the routed logic in kit cells (4,604 transistors) ran beside the analog at tt at a relative tolerance of 3e-3 for 54 minutes. Done rose at 21.75 us, five ticks after its tick, and nine strobes came where ten are due. The tick counter's lowest bit fell with the falling clock edge at 3.50 and 3.60 us, where ngspice crossed the 1 ns edge in three steps of up to 0.36 ns, so the register's master and slave moved within one step. The logic drew 9.4 uA over calibration and 7.7 uA after done in that run, and the whole column 55.5 uA over calibration, but these figures are not kept. The bench now keeps the default tolerance and fails unless done rises on its tick.
+With the registers behind four clock gates, the routed logic in kit cells (4,604 transistors) ran beside the analog at tt at a relative tolerance of 3e-3 for 54 minutes (``make supply-routed``, analog blocks on their schematics with the OTA and trim DAC extracted). Done rose at 21.75 us, five ticks after its tick, and nine strobes came where ten are due. The tick counter's lowest bit fell with the falling clock edge at 3.50 and 3.60 us, where ngspice crossed the 1 ns edge in three steps of up to 0.36 ns, so the register's master and slave moved within one step. The logic drew 9.4 uA over calibration and 7.7 uA after done in that run, and the whole column 55.5 uA over calibration, but these figures are not kept. The bench now keeps the default tolerance and fails unless done rises on its tick.
 
 At the default tolerance the same run took about 85 minutes of one core beside CI, and the counter ran ahead instead: rs rose on tick 60, but share came four ticks early (11.35 us) and done 30 ticks early (18.25 us). The tolerance is therefore not the whole cause. The same netlist alone in ngspice, with cmp held low, counted correctly before the gates were added.
 

@@ -131,7 +131,7 @@ of the supply budget.
      - every tick until done
    * - search
      - code, code_straight, trim
-     - the ten decision ticks and the keep tick
+     - the ten decision ticks, the last of which keeps the code
    * - phases
      - zero, rs, rd1, rd2, top, share, rst, dac
      - ticks 60 to 97 and the decisions in calibration, positions 0 to 34 of a line

@@ -97,6 +97,8 @@ puts "final_code = $kept"
 puts "best_code = $bestCode"
 puts "kept_offset_mv = [format %.4f $keptOffset]"
 puts "error_from_best_mv = [format %.4f $errorFromBest]"
+puts "search_offset_16_mv = [format %.4f [calibration::offset_at [calibration::transfer $pairs] 16]]"
+puts "search_step_mv = [format %.4f [calibration::step $pairs]]"
 puts "dark_read_mv = [format %.4f $dark]"
 puts "residual_mv = [format %.4f [expr {abs($dark)}]]"
 

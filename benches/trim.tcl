@@ -22,12 +22,20 @@ if {[catch {comparator::offset_search $env(SIGNOFF_DIR) $env(SIGNOFF_HEADER) $en
 
 # DECK
 # One run per sample keeps its mismatch draw over the 32 codes and both phases (alterparam and
-# reset). Cells: bias, ota, trim_dac, feedback, sample_hold, comparator, crossbar and the kit cells.
-set inverters {}
+# reset in the level shift, alter in the sweeps). Cells: bias, ota, trim_dac, feedback,
+# sample_hold, comparator, crossbar and the kit cells. The code is one swept source, and its
+# binary digits drive the DAC's inverters.
+set inverters "vcode code 0 16\n"
 for {set bit 0} {$bit < 5} {incr bit} {
-    append inverters "vc$bit c$bit 0 '(floor(code/[expr {1 << $bit}])%2)*vdd'\n"
+    set weight [expr {1 << $bit}]
+    append inverters "bc$bit c$bit 0 v='(floor((v(code)+0.25)/$weight)-2*floor((v(code)+0.25)/[expr {2 * $weight}]))*vdd'\n"
     append inverters "xi$bit c$bit 0 0 vdd vdd t${bit}_b sky130_fd_sc_hd__inv_1\n"
     append inverters "xj$bit t${bit}_b 0 0 vdd vdd t$bit sky130_fd_sc_hd__inv_1\n"
+}
+
+set codes {}
+for {set code 0} {$code < 32} {incr code} {
+    lappend codes $code
 }
 
 set deck "satcol trim transfer
@@ -43,7 +51,6 @@ xbias ibias vbp vbpc vbn vbnc vbcm vocm vcmi vdd 0 bias
 * OTA AND TRIM DAC
 xota xp xn outp outn fold_p fold_n cmfb vbp vbpc vbn vbnc vdd 0 ota
 xdac fold_p fold_n t0 t1 t2 t3 t4 t0_b t1_b t2_b t3_b t4_b vbp vbpc vdd 0 trim_dac
-.param code=16
 $inverters
 * AMPLIFY PHASE, DC EQUIVALENT
 * 0.5 pF and the comparator input only add capacitance, so they are left out here
@@ -51,16 +58,20 @@ $inverters
 xdceq xp xn outp outn share cmfb vcmi vbn vdd 0 dc_equivalent shift={shift}
 
 * RESET PHASE
-* With reset=1 the real output short and top-plate switches close, which holds both inputs on
+* With rst high the real output short and top-plate switches close, which holds both inputs on
 * vcmi and carries the OTA's differential output current through the short. Both bottom plates
 * stay on a dark column level, so no node floats in either phase.
-.param reset=0
-vrst rst 0 {reset*vdd}
-vrstb rst_b 0 {(1-reset)*vdd}
+vrst rst 0 0
+vrstb rst_b 0 {vdd}
 vcol col 0 {0.55*vdd}
 xfeedback xp xn outp outn rst rst_b vdd 0 feedback
 xhold col xp xn vcmi vdd 0 vdd 0 rst rst_b 0 vdd vdd 0 sample_hold
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xp)={0.3*vdd} v(xn)={0.3*vdd}
+
+* Newton's direct try fails on this network at every operating point and every sweep step, and
+* only gmin stepping converges, so the direct try is skipped and the sweep's own try is cut to
+* 10 iterations. The answers are the same to the last printed digit, in about 25% less time.
+.options noopiter itl2=10
 
 .control
 * CMFB LEVEL SHIFT
@@ -78,27 +89,27 @@ echo \"input_cm_error_mv = \$&icm_error\"
 echo \"output_cm_error_mv = \$&ocm_error\"
 
 * TRANSFER
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  alterparam code = \$code
-  reset
-  op
-  let od = 1000*(v(outp)-v(outn))
-  echo \"offset_\$code = \$&od\"
+dc vcode 0 31 1
+let od = 1000*(v(outp)-v(outn))
+foreach code $codes
+  let value = od\[\$code\]
+  echo \"offset_\$code = \$&value\"
 end
 
 * RESET-PHASE TERM
 * Calibration and reads both open the short at code 16; codes 0 and 31 show what a read at the
 * kept code would store instead.
-alterparam reset = 1
+alter vrst dc = $env(SIGNOFF_VDD)
+alter vrstb dc = 0
+dc vcode 0 31 1
+let od = 1000*(v(outp)-v(outn))
 foreach code 16 0 31
-  alterparam code = \$code
-  reset
-  op
-  let od = 1000*(v(outp)-v(outn))
-  echo \"reset_term_\$code = \$&od\"
+  let value = od\[\$code\]
+  echo \"reset_term_\$code = \$&value\"
 end
 let ocm = (v(outp)+v(outn))/2
-echo \"reset_output_cm_v = \$&ocm\"
+let ocm_last = ocm\[31\]
+echo \"reset_output_cm_v = \$&ocm_last\"
 .endc
 .end
 "

@@ -70,3 +70,25 @@ proc calibration::error_from_best {pairs kept} {
     set keptMagnitude [expr {abs([calibration::offset_at $transfer $kept])}]
     return [list $bestCode [expr {$keptMagnitude - $bestMagnitude}]]
 }
+
+# STEP OF THE VISITED TRANSFER
+# Least-squares slope over the visited codes, as the output's fall per code (the trim LSB).
+proc calibration::step {pairs} {
+    set transfer [calibration::transfer $pairs]
+    set count [expr {[llength $transfer] / 2}]
+    set codeSum 0.0
+    set offsetSum 0.0
+    foreach {code offset} $transfer {
+        set codeSum [expr {$codeSum + $code}]
+        set offsetSum [expr {$offsetSum + $offset}]
+    }
+    set codeMean [expr {$codeSum / $count}]
+    set offsetMean [expr {$offsetSum / $count}]
+    set covariance 0.0
+    set variance 0.0
+    foreach {code offset} $transfer {
+        set covariance [expr {$covariance + ($code - $codeMean) * ($offset - $offsetMean)}]
+        set variance [expr {$variance + ($code - $codeMean) ** 2}]
+    }
+    return [expr {-$covariance / $variance}]
+}

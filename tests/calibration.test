@@ -61,4 +61,24 @@ test odd {a lone code fails} -body {
     calibration::transfer {16 1.0 18}
 } -returnCodes error -match glob -result {*pairs*}
 
+test step-line {a line falling 1.25 mV a code gives 1.25} -body {
+    calibration::step {16 2.5 24 -7.5 20 -2.5 18 0.0}
+} -match near -result 1.25
+
+test step-rising {a transfer that rises gives a negative step} -body {
+    calibration::step {16 -1.0 20 1.0}
+} -match near -result -0.5
+
+test step-repeats {repeated codes count once, at their mean} -body {
+    calibration::step {16 3.0 16 1.0 20 -2.0}
+} -match near -result 1.0
+
+test step-one-code {a single visited code has no step} -body {
+    calibration::step {16 3.0 16 1.0}
+} -returnCodes error -match glob -result {*two distinct codes*}
+
+test step-garbled {an offset that is not a number fails} -body {
+    calibration::step {16 3.0 20 x}
+} -returnCodes error -match glob -result {*not a number*}
+
 cleanupTests

@@ -130,7 +130,17 @@ Each sample's residual is that of its own first calibration on the model, and th
 
 The trim bench's DC-equivalent network stands in for the amplify phase. Against three transistor read lines at tt (a diagnostic run of the model bench) it gave a closed-loop gain of 0.9918 where the reads gave 0.9994, because its resistors load the OTA's outputs, and an offset at code 16 of -0.58 mV where the reads gave -0.78 mV, because it has no switch charge. The 0.2 mV is nearly the same at every code, so residual_offset, judged on the network's transfer, can differ from a real read by about that much.
 
-At ss_cold, the worst corner, the same comparison gave an offset at code 16 of -0.23 mV on the network (trim bench, nominal sample) against -0.81 mV in the reads (model bench at ss_cold, three read lines), a difference of 0.59 mV, and a read gain of 1.0017. The network's gain was not measured at ss_cold. A difference that is the same at every code moves the code that the search keeps, as a real calibration would, and leaves the residual's spread alone, so it costs only trim range, of which 18.6 mV is left at ss_cold. Both runs were made outside CI on the schematic with the OTA and trim DAC extracted (``signoff sim`` of the trim and model benches at ss_cold, no mismatch).
+At ss_cold, the worst corner, we compared the network with the real operation it stands for, the whole column's calibration transient, on the nominal sample (no mismatch). The startup bench reads the output at every strobe of the search, so its visited codes give the transfer that the real search sees.
+
+==========================================  =======  ==========  ==========
+Figure at ss_cold, nominal sample           Network  Transient   Difference
+==========================================  =======  ==========  ==========
+offset at code 16 as a read sees it (mV)    -0.834   -0.818      0.016
+step a code (mV)                            1.2195   1.1985      -1.7%
+kept code                                   15       15          0
+==========================================  =======  ==========  ==========
+
+The network's figure at code 16 is its amplify-phase offset (-0.609 mV) plus the reset-phase term (-0.226 mV). The transient's step is a least-squares fit over the codes that its two searches visited, and the network's is taken end to end. The network's larger step moves a code eight from the best by at most 0.17 mV, and the kept code, one or two from the best, by 0.04 mV or less. An earlier comparison against the model bench's read lines at ss_cold reported 0.59 mV at this point, because it set the network's offset halfway between codes 15 and 16 against the reads at code 16, half a step apart. Both runs were made outside CI on the schematic with the OTA and trim DAC extracted (``signoff sim`` of the trim and startup benches at ss_cold with ``--samples 0``, commit bf21f2b).
 
 .. image:: trim_transfer.png
 

@@ -34,7 +34,7 @@ First review
      - The amplify phase has no DC operating point, so .op, .ac and .noise would run on a railed circuit.
      - major
      - A DC-equivalent network of res_high_po in the ratio of C_S, C_F and C_in, the share node returned to 2 V_CMI - V_OCM, and the CMFB refresh caps replaced by 1/(f C_R). Each bench prints its common modes and fails beyond 20 mV.
-     - trim, stability and noise benches at every corner
+     - trim, stability and noise benches at every corner. At ss_cold the trim bench's network, at code 16 as a read sees it, sits 0.016 mV from the whole column's calibration transient, and its step is 1.7% larger (nominal sample, datasheet)
    * - R5
      - A 10,000-tick exposure makes the startup bench take 50 minutes a run.
      - major

@@ -56,8 +56,10 @@ set names {done_time held_start held_end read_output anode_exposed anode_dark xp
 foreach name $names {
     lappend measures "echo \"$name = \$&$name\""
 }
-# The quiet exposure lets ngspice take 10 ns steps between clock edges
-set deck [string map {"tran 2n " "tran 10n "} $deck]
+# Every clock edge is a breakpoint, after which ngspice restarts from a tenth of its last step,
+# so through the quiet exposure the 48 ns between edges, not a 50 ns maximum, bounds the step.
+# The default maximum of 10 ns cost about 11% more time points a tick at tt.
+set deck [string map [list "tran 2n $stop" "tran 10n $stop 0 50n"] $deck]
 set saved "save v(outp) v(outn) v(done) v(anode) v(xdut.xreadout.xp) v(xdut.xreadout.xn)"
 set deck [regsub {save [^\n]*} $deck $saved]
 regexp {wrdata [^\n]*} $deck written

@@ -72,8 +72,9 @@ crossings: all
 	  --out build/crossings/startup
 
 # FULL EXPOSURE
-# The whole column with the default 1 ms exposure: a dark read held over a whole line, then a
-# lit line at 1 nA, at tt, ss_cold and ff_hot. Each run covers about 20,000 ticks, too long for CI.
+# The whole column with the default 1 ms exposure at tt, ss_cold and ff_hot: the calibration's dark
+# read held over a whole line, then one read, lit at 1 nA (dark at ff_hot). Each run covers about
+# 10,240 ticks, about 1.5 hours of one core, too long for CI.
 full-exposure: all
 	signoff sim signoff/full_exposure/full_exposure.toml full_exposure --corner tt,ss_cold,ff_hot \
 	  --samples 0 -j 3 --out build/full_exposure

@@ -56,9 +56,8 @@ set names {done_time held_start held_end read_output anode_exposed anode_dark xp
 foreach name $names {
     lappend measures "echo \"$name = \$&$name\""
 }
-# Every clock edge is a breakpoint, after which ngspice restarts from a tenth of its last step,
-# so through the quiet exposure the 48 ns between edges, not a 50 ns maximum, bounds the step.
-# The default maximum of 10 ns cost about 11% more time points a tick at tt.
+# A 50 ns maximum step, just above the 48 ns between clock edges, saves about six time points a
+# quiet tick against the default 10 ns, and left the short build's figures within 0.014 mV.
 set deck [string map [list "tran 2n $stop" "tran 10n $stop 0 50n"] $deck]
 set saved "save v(outp) v(outn) v(done) v(anode) v(xdut.xreadout.xp) v(xdut.xreadout.xn)"
 set deck [regsub {save [^\n]*} $deck $saved]

@@ -170,7 +170,21 @@ Full exposure
 
 ``make full-exposure`` runs the whole column with the default build of the logic (10,000-tick exposure) at tt, ss_cold and ff_hot. After done, the calibration's dark read stays on the outputs through the whole first exposure, so the bench prints its droop across a full line and the drift of the floating OTA inputs (xp, xn), which shows the leakage of the hold at 105 C. Read 0 then follows the full 1 ms exposure, lit at 1 nA at tt and ss_cold and dark at ff_hot, where the floating anode leaks most (case S2 of the design review).
 
-The bench was run once at the three corners together, from a worktree of commit d46095c with the bench added, whose circuits and logic are those of commit 9f39541. Each run had used about 1 hour 45 minutes of one core without reaching its end when it was stopped to free the cores for CI, so it has no figure yet. A shortened copy with a 30-tick exposure ran to its end at ff_hot, which checks the bench's windows and measures but not the long hold.
+=============================  ========  ========  ========
+Figure                         tt        ss_cold   ff_hot
+=============================  ========  ========  ========
+photocurrent                   1 nA      1 nA      dark
+held output at tick 200 (mV)   0.5331    0.3791    0.5240
+droop over the line (mV)       +0.0026   +0.0047   -0.0053
+xp and xn drift (mV)           -2.163    -4.881    +5.027
+anode after exposure (V)       0.40588   0.65078   -0.00001
+read 0 (mV)                    364.224   584.128   0.664
+read 0 minus held (mV)         363.691   583.749   0.140
+=============================  ========  ========  ========
+
+Over a whole 1 ms line the held output moves by at most 0.005 mV, and the hold capacitors' leakage moves xp and xn together by 2 to 5 mV, with 0.0001 mV or less between them. At ff_hot a dark line read after the full exposure sits 0.14 mV from the calibration read, so the floating anode's leakage and the zero release add little to the read gap. At tt the 1 nA read agrees with the model bench's transistor read line at 1 nA (362.378 mV) within 1.9 mV. At ss_cold 1 nA lifts the anode to 0.651 V, above the 0.45 V range of the gain row, so that read is outside what the gain row covers.
+
+The figures come from one run at each corner of ``make full-exposure`` on commit 507f08b, whose circuits and logic are those of commit a60b306, with every analog block on its schematic, the OTA and trim DAC extracted and the logic in d_cosim. Each run took 1 hour 27 minutes to 1 hour 35 minutes of one core and 443,000 to 516,000 time points, and raised done on its tick.
 
 Layout
 ------

@@ -203,12 +203,12 @@ The routed supply bench (benches/supply_routed.tcl) runs the routed netlist of t
 Full-exposure bench
 -------------------
 
-The first short check of the full-exposure bench (30-tick exposure, ff_hot) stopped at its first measure, because ngspice's ``meas ... avg`` does not take a differential vector such as ``v(outp,outn)``. The bench now measures a vector made by ``let``. The second check stopped at ``wrdata``, because Tcl's ``regsub`` puts the matched text in place of every ``&`` of its replacement, and each ``echo`` line holds ``$&``. The measures now go in with ``string map``, and the third check ran to its end. The long runs at tt, ss_cold and ff_hot had each used about 1 hour 45 minutes of one core without finishing when they were stopped to free the cores for CI. With the clock running, ngspice takes about 20 or more points a tick through the quiet exposure, so a run of about 10,200 ticks needs some hours. Still open: the runs to their end.
+The first short check of the full-exposure bench (30-tick exposure, ff_hot) stopped at its first measure, because ngspice's ``meas ... avg`` does not take a differential vector such as ``v(outp,outn)``. The bench now measures a vector made by ``let``. The second check stopped at ``wrdata``, because Tcl's ``regsub`` puts the matched text in place of every ``&`` of its replacement, and each ``echo`` line holds ``$&``. The measures now go in with ``string map``, and the third check ran to its end. The long runs at tt, ss_cold and ff_hot had each used about 1 hour 45 minutes of one core without finishing when they were stopped to free the cores for CI. The runs were then measured before cores were committed. On the deck stopped at tick 400 at tt, a quiet tick took 55 accepted and 13 rejected time points with the default 10 ns maximum step, because every clock edge is a breakpoint after which ngspice restarts from a tenth of its last step. A 50 ns maximum, just above the 48 ns between edges, gave 49. On the short build the 50 ns step moved the held output by 0.0002 mV, left its droop and the drift of xp and xn unchanged, and moved the read by 0.014 mV at tt with 1 nA and by 0.002 mV at ff_hot in the dark. A 2 ns maximum moved the same read by 0.017 mV the other way. The bench now runs ``tran 10n`` with a 50 ns maximum, and the runs at tt, ss_cold and ff_hot reached their end in 1 hour 27 minutes to 1 hour 35 minutes of one core each, with done on its tick (full-exposure bench, analog blocks on their schematics with the OTA and trim DAC extracted, logic in d_cosim).
 
 Simulator options against CI time
 ---------------------------------
 
-The whole-column benches take about 200 time points a tick at tt, about 70 at each clock edge while the phase driver's kit cells switch and the rest at the 2 ns step that ``tran 2n`` allows. Two options that cut the run time changed the figures. On the first 4 us of the startup deck, ``bypass=1`` took 72 s against 101 s, and ``chgtol=1e-13`` with it took 28 s, but over the whole startup bench at tt (schematic with the OTA and trim DAC extracted, logic in d_cosim) they moved the calibrated dark read from 0.46 mV to -0.52 mV and 1.20 mV, and the read gap from 0.07 mV to 0.60 mV and 1.05 mV. A run with reltol 5e-4 and chgtol 3e-15 gave the same figures as the default options within 0.0003 mV, so the default options stay and the shorter runs were not taken. The full-exposure runs, about 20,000 ticks each, need some 4 million points at this rate, which is why none has finished.
+The whole-column benches take about 200 time points a tick at tt, about 70 at each clock edge while the phase driver's kit cells switch and the rest at the 2 ns step that ``tran 2n`` allows. Two options that cut the run time changed the figures. On the first 4 us of the startup deck, ``bypass=1`` took 72 s against 101 s, and ``chgtol=1e-13`` with it took 28 s, but over the whole startup bench at tt (schematic with the OTA and trim DAC extracted, logic in d_cosim) they moved the calibrated dark read from 0.46 mV to -0.52 mV and 1.20 mV, and the read gap from 0.07 mV to 0.60 mV and 1.05 mV. A run with reltol 5e-4 and chgtol 3e-15 gave the same figures as the default options within 0.0003 mV, so the default options stay and the shorter runs were not taken. The full-exposure runs, about 10,240 ticks each, take about 50 points a quiet tick, where the phase driver's outputs stay still, and 443,000 to 516,000 points in all (full-exposure section).
 
 Routing the clock-gated logic
 -----------------------------

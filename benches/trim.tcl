@@ -70,7 +70,8 @@ xhold col xp xn vcmi vdd 0 vdd 0 rst rst_b 0 vdd vdd 0 sample_hold
 
 * Newton's direct try fails on this network at every operating point and every sweep step, and
 * only gmin stepping converges, so the direct try is skipped and the sweep's own try is cut to
-* 10 iterations. The answers are the same to the last printed digit, in about 25% less time.
+* 10 iterations. That takes about 25% less time, and the converged points move by up to 0.16 mV
+* in the input common mode and 0.05 mV in a sample's residual, inside the solver's tolerance.
 .options noopiter itl2=10
 
 .control

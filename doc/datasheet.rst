@@ -45,7 +45,7 @@ The logic runs lines of ``EXPOSURE + 19`` ticks, 10,019 ticks (1.0019 ms) by def
 Results
 -------
 
-Every row of the specification and the project's own rows, worst at each corner, from the CI run of commit ae8a943 (``.ci/run`` in a fresh clone with an empty HOME, 2026-12-21). Every figure but the logic's slack is the same as in the CI run of commit 9f39541, before the logic's clock gates. A sampled row shows its statistic over 30 or 3 mismatch samples, and any other row its worst sample. The table is written by ``tclsh scripts/datasheet.tcl build/signoff/satcol/spec/values.csv signoff/satcol.limits.toml signoff/satcol.toml`` from that run's values.
+Every row of the specification and the project's own rows, worst at each corner, from the CI run of commit 507f08b (``.ci/run`` in a fresh clone with an empty HOME). The trim bench now takes its transfer from DC sweeps, which moved its figures by up to 0.05 mV in a sample, residual_offset by 0.007 mV or less and pretrim_in_range by 0.021 mV (doc/failures.rst). Every figure of the other benches equals that of the CI run of commit ae8a943. A sampled row shows its statistic over 30 or 3 mismatch samples, and any other row its worst sample. The table is written by ``tclsh scripts/datasheet.tcl build/signoff/satcol/spec/values.csv signoff/satcol.limits.toml signoff/satcol.toml`` from that run's values.
 
 ====================  ===============  ====  ================  ================  ================  ================  ==========
 Row                   Limit            Unit  tt                ss_cold           ss_hot            ff_hot            Netlist
@@ -57,10 +57,10 @@ supply_current        <= 60            uA    --                --               
 comparator_noise      <= 0.5           mV    0.1767            0.1362            0.2031            0.2213            schematic
 dm_stability          >= 60            deg   86.54             86.77             87.02             85.99             schematic
 cm_stability          >= 45            deg   88.26             88.4              88.33             88.19             schematic
-residual_offset       <= 2.5           mV    1.57              1.629             1.434             1.623             schematic
-pretrim_in_range      >= 0             mV    8.534             8.437             5.039             8.687             schematic
-pretrim_offset        reported         mV    3.259             4.154             3.435             3.201             schematic
-trim_lsb              reported         mV    1.1               1.223             0.8969            1.106             schematic
+residual_offset       <= 2.5           mV    1.57              1.626             1.427             1.623             schematic
+pretrim_in_range      >= 0             mV    8.54              8.416             5.039             8.71              schematic
+pretrim_offset        reported         mV    3.258             4.161             3.429             3.198             schematic
+trim_lsb              reported         mV    1.101             1.223             0.8972            1.107             schematic
 calibration_time      <= 40            us    19.25             19.25             19.25             19.25             schematic
 calibration_accuracy  <= 1.5           mV    0.5865            0.8057            0.5803            0.9674            schematic
 function_tt           <= 2.5           mV    0.4597            --                --                --                schematic
@@ -100,7 +100,7 @@ Photocurrent   Model (mV)  Transistors (mV)  Difference (mV)
 100 nA         516.306     516.081           0.225
 =============  ==========  ================  ===============
 
-The model agrees with the transistors within 1.52 mV at tt (limit 4 mV). From 1 pA to 1 uA, at 20 points a decade, the model's response rises by at least 3.74 mV a step, so it is monotonic (stretch row). Both figures come from the model bench in the CI run of commit 9f39541, with the OTA and trim DAC extracted and every other block on its schematic.
+The model agrees with the transistors within 1.52 mV at tt (limit 4 mV). From 1 pA to 1 uA, at 20 points a decade, the model's response rises by at least 3.74 mV a step, so it is monotonic (stretch row). Both figures come from the model bench in the CI run of commit 507f08b (the same as in that of commit 9f39541), with the OTA and trim DAC extracted and every other block on its schematic.
 
 .. image:: response.png
 
@@ -112,21 +112,21 @@ The trim DAC moves the output by about 1 mV a code (trim_lsb), and its 32 codes 
 =======================================  =======  =======  =======  =======
 Figure over 30 samples                   tt       ss_cold  ss_hot   ff_hot
 =======================================  =======  =======  =======  =======
-residual_offset, mean + 3 sigma (mV)     1.570    1.629    1.434    1.623
-largest residual of a sample (mV)        1.418    1.387    1.266    1.731
-calibrations two codes from the best     0.75%    0.20%    3.10%    1.90%
-calibrations above 2.5 mV                0.003%   0.007%   0%       0.027%
-worst of 30,000 calibrations (mV)        2.554    2.680    2.413    2.830
-trim_lsb, mean (mV)                      1.100    1.223    0.897    1.106
-pretrim_offset, sigma (mV)               3.26     4.15     3.43     3.20
-pretrim_in_range, least margin (mV)      8.53     8.44     5.04     8.69
+residual_offset, mean + 3 sigma (mV)     1.570    1.626    1.427    1.623
+largest residual of a sample (mV)        1.420    1.396    1.255    1.728
+calibrations two codes from the best     0.75%    0.21%    3.12%    1.90%
+calibrations above 2.5 mV                0.003%   0.007%   0%       0.023%
+worst of 30,000 calibrations (mV)        2.554    2.688    2.412    2.832
+trim_lsb, mean (mV)                      1.101    1.223    0.897    1.107
+pretrim_offset, sigma (mV)               3.26     4.16     3.43     3.20
+pretrim_in_range, least margin (mV)      8.54     8.42     5.04     8.71
 comparator_offset, sigma (mV)            0.966    0.956    0.983    0.983
 comparator noise at a strobe (mV rms)    0.177    0.136    0.203    0.221
 OTA output noise at a strobe (mV rms)    0.255    0.205    0.268    0.316
 calibration read, sampled (mV rms)       0.420    0.365    0.454    0.477
 =======================================  =======  =======  =======  =======
 
-Each sample's residual is that of its own first calibration on the model, and the rates count all 1000 calibrations of each of the 30 samples. The figures come from the trim bench in the CI run of commit 9f39541 (transistor DC transfer with the OTA and trim DAC extracted, search on the model). The two-code misses come mostly from the sampled noise of the calibration read, which the search cancels as if it were offset, and at ss_hot from the small LSB (0.9 mV).
+Each sample's residual is that of its own first calibration on the model, and the rates count all 1000 calibrations of each of the 30 samples. The figures come from the trim bench in the CI run of commit 507f08b (transistor DC transfer with the OTA and trim DAC extracted, search on the model). The two-code misses come mostly from the sampled noise of the calibration read, which the search cancels as if it were offset, and at ss_hot from the small LSB (0.9 mV).
 
 The trim bench's DC-equivalent network stands in for the amplify phase. Against three transistor read lines at tt (a diagnostic run of the model bench) it gave a closed-loop gain of 0.9918 where the reads gave 0.9994, because its resistors load the OTA's outputs, and an offset at code 16 of -0.58 mV where the reads gave -0.78 mV, because it has no switch charge. The 0.2 mV is nearly the same at every code, so residual_offset, judged on the network's transfer, can differ from a real read by about that much.
 
@@ -189,7 +189,7 @@ The figures come from one run at each corner of ``make full-exposure`` on commit
 Layout
 ------
 
-The OTA and the trim DAC are drawn in Magic by one Tcl script each, with the kit's device generators. The OTA's input pair is a common-centroid cross-quad, its folded sinks and CMFB-controlled loads are interdigitated, and dummies close each row. The DAC's binary units sit around one common centre with the LSB unit in the middle and dummy rows at both ends. Both pass DRC (KLayout's deck and Magic's full rules) and LVS in their own sign-off configurations (SIGNOFF PASS in the CI run of commit 9f39541), and every column bench simulates their extracted netlists (capacitance only).
+The OTA and the trim DAC are drawn in Magic by one Tcl script each, with the kit's device generators. The OTA's input pair is a common-centroid cross-quad, its folded sinks and CMFB-controlled loads are interdigitated, and dummies close each row. The DAC's binary units sit around one common centre with the LSB unit in the middle and dummy rows at both ends. Both pass DRC (KLayout's deck and Magic's full rules) and LVS in their own sign-off configurations (SIGNOFF PASS in the CI run of commit 507f08b), and every column bench simulates their extracted netlists (capacitance only).
 
 =========  ========  ====================================================
 Block      Area      Row on the extracted netlist, worst over four corners

@@ -228,3 +228,9 @@ Logic path in a folder with capitals
 ------------------------------------
 
 A copy of the project in /work/varB ran the startup bench with the logic absent: ngspice reported the d_cosim model with 0 inputs and 0 outputs, and done never rose. ngspice lowercases the deck's text, the quoted ``sim_args`` path included, so the compiled logic was looked for in /work/varb. The project must therefore sit in a folder whose path has no capital letter. The same copy under a lowercase name ran normally.
+
+Trim transfer from DC sweeps
+----------------------------
+
+Each trim run took about 75 s, and its DC transfer about 40 s of it: 40 operating points, each reloading the circuit after ``alterparam`` and each converging only through gmin stepping, because Newton's direct try fails on the DC-equivalent network every time (1000 iterations did not help, and took 8 minutes). The code is now one swept source whose binary digits drive the DAC's inverters, and the reset phase is switched by ``alter``, so two DC sweeps give all 32 codes in both phases. Each sweep step still fell back to gmin stepping, and the sweeps alone took longer than the operating points. With the direct try skipped (``noopiter``) and the sweep's own try cut to 10 iterations the deck took 36 s against 48 s for the old one on the same loaded machine. On two samples at ss_cold every printed figure was the same as before. Over 30 samples at ss_cold, though, 25 moved: the input common mode by up to 0.16 mV, the reset-phase term and a sample's residual by up to 0.05 mV, and residual_offset from 1.629 to 1.626 mV (trim bench of commit a60b306 by ``signoff sim``, against the CI run of commit 507f08b). The converged point of this network is therefore uncertain by about 0.05 mV whichever path the solver takes, well inside Newton's tolerance on nodes near 0.8 V. We kept the sweeps, and the datasheet gives the trim figures of the new run.
+

@@ -19,7 +19,7 @@ The pixel's photodiode works open circuit, so its anode settles to the logarithm
 
 ## Results
 
-The datasheet (doc/datasheet.rst) gives the pins, operating conditions, timing, the results of every row by corner with the run that made them, the model against the transistors, the trim drift with temperature and the layouts. The short form, from `.ci/run` in a fresh clone of commit ae8a943 with an empty HOME (102 minutes on 8 cores, with routed-logic runs on one more thread beside it):
+The datasheet (doc/datasheet.rst) gives the pins, operating conditions, timing, the results of every row by corner with the run that made them, the model against the transistors, the trim drift with temperature and the layouts. The short form, from `.ci/run` in a fresh clone of commit 507f08b with an empty HOME (52 minutes on 8 cores, with two routed-logic runs at low priority beside it):
 
 | Row | Limit | Worst over the corners | From |
 |---|---|---|---|
@@ -27,7 +27,7 @@ The datasheet (doc/datasheet.rst) gives the pins, operating conditions, timing, 
 | dark_noise | at most 0.8 mV | 0.635 mV (ff_hot) | .noise and kT/C terms |
 | settling | at most 4 us | 3.42 us at tt, ss_hot, ff_hot; open at ss_cold | whole column |
 | supply_current | at most 60 uA | open (analog 50.6 uA at tt) | whole column |
-| residual_offset, mean + 3 sigma of 30 | at most 2.5 mV | 1.629 mV (ss_cold) | DC transfer, search on the model |
+| residual_offset, mean + 3 sigma of 30 | at most 2.5 mV | 1.626 mV (ss_cold) | DC transfer, search on the model |
 | calibration_time | at most 40 us | 19.25 us (every sample) | whole column with logic |
 | calibration_accuracy | at most 1.5 mV | 0.967 mV (ff_hot sample 2) | whole column with logic |
 | function, every corner | at most 2.5 mV | 1.428 mV (ss_cold sample 3) | whole column with logic |
@@ -36,7 +36,9 @@ The datasheet (doc/datasheet.rst) gives the pins, operating conditions, timing, 
 | route, setup_slack, hold_slack | 0, at least 0 ns | 0 violations, setup 45.13 ns, hold 0.103 ns | OpenROAD flow |
 | OTA gain, trim DAC DNL (drawn) | 46 dB, 0.05 LSB | 47.7 dB (ff_hot), 0.0009 LSB (ss_hot) | extracted layouts |
 
-Two rows are open in signoff/pending. At ss_cold a bright line after a dark one settles to 0.56 mV of the steady line and never to the 0.5 mV of the settling row (three attempts in doc/failures.rst). The supply row has no figure, because the CI supply bench runs the logic in d_cosim, and the analog alone draws 50.6 uA at tt. The logic's registers now sit behind four clock gates (doc/timing.rst). The routed logic in kit cells beside the analog (`make supply-routed`) drew 12.1 to 12.9 uA in calibration before the gates, and no run so far, before or after them, raised done on its tick: the tick counter came five ticks late at a relative tolerance of 3e-3 and 30 ticks early at the default tolerance. The bench fails unless done rises on its tick.
+Two rows are open in signoff/pending. At ss_cold a bright line after a dark one settles to 0.56 mV of the steady line and never to the 0.5 mV of the settling row (three attempts in doc/failures.rst). The supply row has no figure, because the CI supply bench runs the logic in d_cosim, and the analog alone draws 50.6 uA at tt. The routed logic in kit cells beside the analog (`make supply-routed`) needs a charge tolerance below its cells' node charge: at the default tolerance its tick counter slips even with no analog beside it (20 of 39 rising edges wrong), and at 1 fC or 0.1 fC it counts every edge, at two to four and a half times the time points. Such a run takes some hours, and none has reached its end yet.
+
+The full 1 ms exposure (`make full-exposure`) ran to its end at tt, ss_cold and ff_hot: the calibration read held over a whole line droops by at most 0.005 mV, and at ff_hot a dark line read after the full exposure sits 0.14 mV from the calibration read (datasheet).
 
 The main function at work, from the startup bench at tt (written by `make sim`): the search in each comparator polarity, the kept code and the dark read after done.
 
@@ -58,22 +60,24 @@ The logic bench runs the RTL around the model with its own reference checks, and
 
 ## Run time
 
-CI aims at 30 minutes on 8 cores. The run above took 102 minutes (6108 s, every configuration: ota and trim_dac SIGNOFF PASS, satcol SIGNOFF OPEN on the two rows of signoff/pending, all five planted faults caught), and the CI run of commit 9f39541, alone on the machine, took 90 (5376 s). The bench times below are from that run. Almost all of the time goes to the whole-column transients of signoff/satcol.toml, each with the logic in d_cosim and one thread a run. A time point of the whole column costs about 14 ms of one core, and the edges of every tick need about 180 accepted time points, so a tick of calibration or reading costs about 3 seconds (a 4 us window at tt, run alone). A larger maximum step (10 ns for 2 ns) saved 9% on a whole startup run and a relative tolerance of 2e-3 9% on the window, and the trapezoidal method saved nothing. Device bypass and a looser charge tolerance cut the window's time by 29% and 72% but moved the calibrated dark read at tt by 1 mV and 0.7 mV, where a tighter tolerance moved it by less than 0.001 mV, so none is used (doc/failures.rst).
+CI aims at 30 minutes on 8 cores. The run above took 52 minutes (3143 s) and 281 CPU-minutes (user time of `.ci/run`): ota and trim_dac SIGNOFF PASS, satcol SIGNOFF OPEN on the two rows of signoff/pending, all five planted faults caught. Almost all of the time goes to the whole-column transients of signoff/satcol.toml, each with the logic in d_cosim and one thread a run. A time point of the whole column costs about 14 ms of one core, and the edges of every tick need about 180 accepted time points, so a tick of calibration or reading costs about 3 seconds (a 4 us window at tt, run alone). A larger maximum step (10 ns for 2 ns) saved 9% on a whole startup run and a relative tolerance of 2e-3 9% on the window, and the trapezoidal method saved nothing. Device bypass and a looser charge tolerance cut the window's time by 29% and 72% but moved the calibrated dark read at tt by 1 mV and 0.7 mV, where a tighter tolerance moved it by less than 0.001 mV, so none is used (doc/failures.rst).
 
-| Bench | Runs | Median time a run | CPU in all |
+The bench times below are the spans of each run folder in that run, with every core busy, so they are upper bounds on each run's CPU time.
+
+| Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| gain (calibration, then ten read cycles) | 4 | 36 minutes | 143 minutes |
-| startup (calibration, then one dark read) | 13 | 15 minutes | 188 minutes |
-| trim (DC transfer, thresholds, noise, 1000 model calibrations) | 120 | 1 minute | 122 minutes |
-| settling (calibration, then five read cycles) | 4 | 24 minutes | 95 minutes |
-| logic_phase | 4 | 4 minutes | 18 minutes |
-| supply (calibration and a read line) | 1 | 13 minutes | 13 minutes |
-| model (block runs and five 1 ms read lines) | 1 | 12 minutes | 12 minutes |
-| comparator | 4 | 3 minutes | 12 minutes |
-| flow (OpenROAD, two cores) | 1 | 5.5 minutes | 11 minutes |
-| planted faults (model at tt, logic_phase at four corners, logic) | 6 | | about 30 minutes |
+| trim (DC transfer, thresholds, noise, 1000 model calibrations) | 120 | 1 minute | 99 minutes |
+| gain (calibration, then ten read cycles) | 4 | 24 minutes | 94 minutes |
+| startup (calibration, then one dark read) | 13 | 7 minutes | 86 minutes |
+| settling (calibration, then five read cycles) | 4 | 16 minutes | 63 minutes |
+| logic_phase | 4 | 3 minutes | 9 minutes |
+| supply (calibration and a read line) | 1 | 8 minutes | 8 minutes |
+| comparator | 4 | 2 minutes | 7 minutes |
+| model (block runs and five 1 ms read lines) | 1 | 5 minutes | 5 minutes |
+| flow (OpenROAD, two cores) | 1 | 4 minutes | 4 minutes |
+| planted faults (model at tt, logic_phase at four corners, logic) | 6 | | 3.3 minutes of wall time |
 
-The whole-column benches (gain, settling, startup, supply) take about 440 of the roughly 640 CPU minutes, so the 30-minute aim needs either fewer whole-column runs or a cheaper column netlist, and neither is in this release.
+The 1000 model calibrations of a trim sample take about 2 s of its minute, so the miss rates of the datasheet stay in CI. The whole-column benches (gain, settling, startup, supply) take about 250 of the roughly 370 minutes above, so the 30-minute aim, and a CI that ends within two hours on a 2-core machine, need fewer whole-column runs or a cheaper column netlist, and neither is in this release.
 
 ## Use
 

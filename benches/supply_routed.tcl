@@ -60,9 +60,10 @@ set vectors {i(vsupply) i(v.xdut.xlogic.vlogic) v(done) v(rst_n) v(xdut.rs_b) v(
 set stop [expr {[column::tick $column::doneTick] + ($exposureTicks + 2) * $period}]
 set deck [column::deck $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) none $vdd dark $stop $vectors]
 # The kit-cell logic is included ahead of satcol.spice, so its satcol_control replaces the d_cosim one.
-# The deck keeps the default tolerance. At reltol 3e-3 the kit cells' registers took falling clock
-# edges for rising ones in time steps of 0.4 ns and done came five ticks late, and at the default
-# tolerance done still came 30 ticks early, so the check on done's tick below stays.
+# The charge tolerance is set to 1 fC, below the kit cells' node charge, because at the default of
+# 10 fC ngspice took a clock edge through the whole tree and the registers in one time step, and the
+# tick counter slipped. At 1 fC the logic's delays come within 0.01 ns of those at 0.1 fC, in half
+# the time.
 set satcol ".include [file join $root spice satcol.spice]"
 set count 0
 set lines {}
@@ -76,8 +77,12 @@ foreach line [split $deck \n] {
         incr count
     }
     lappend lines $line
+    if {[string match ".options *" $line]} {
+        lappend lines ".options chgtol=1e-15"
+        incr count
+    }
 }
-if {$count != 2} {
+if {$count != 3} {
     fail "the column deck no longer has the lines this bench changes"
 }
 if {[catch {column::simulate $folder supply [join $lines \n] $vectors} waves]} {

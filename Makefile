@@ -90,8 +90,8 @@ drift: all
 	tclsh scripts/drift.tcl build/drift/spec/trim | tee build/drift/drift.txt
 
 # SUPPLY WITH THE ROUTED LOGIC
-# The whole column at tt with the routed logic in kit cells, about 45 minutes a run. Outside CI
-# until the run sees done rise beside the analog.
+# The whole column at tt with the routed logic in kit cells at chgtol 1e-15, about two hours of one
+# core a run, too long for CI.
 supply-routed: all routed
 	signoff sim signoff/supply_routed/supply_routed.toml supply_routed --corner tt --out build/supply_routed
 

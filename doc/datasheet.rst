@@ -81,7 +81,18 @@ cmfb_gap_fall         >= 0.1           ns    0.2936            0.4779           
 
 The last column gives the netlist in sign-off's terms. "schematic" means every block as its schematic except the OTA and trim DAC, which are simulated as their extracted layouts, and "configured" marks the benches that simulate no transistor netlist of their own corner (logic, flow). model_agreement, monotonic and the search of residual_offset run on the real-number model, and every other figure comes from transistors. Rows with one figure are held at tt alone by the specification.
 
-Two rows are open, and sign-off keeps no figure of either. The settling bench settled in 3.40 us at tt, 3.42 us at ss_hot and 3.39 us at ff_hot in the same run, but at ss_cold a bright line after a dark one holds 0.56 mV from the steady bright line and never settles to 0.5 mV (three attempts in doc/failures.rst). supply_current has no figure, because the CI bench runs the logic in d_cosim, and the analog alone draws 50.6 uA at tt. The routed logic in kit cells beside the analog (``make supply-routed``) has not yet raised done on its tick. Before the logic's clock gates it drew 12.1 to 12.9 uA during calibration. After them, a run at a relative tolerance of 3e-3 gave the logic 9.4 uA over calibration and 7.7 uA after done, but its registers took falling clock edges for rising ones and done came five ticks late, so those figures are not kept. At the default tolerance done came 30 ticks early.
+Two rows are open, and sign-off keeps no figure of either. The settling bench settled in 3.40 us at tt, 3.42 us at ss_hot and 3.39 us at ff_hot in the same run, but at ss_cold a bright line after a dark one holds 0.56 mV from the steady bright line and never settles to 0.5 mV (three attempts in doc/failures.rst). supply_current has no figure in CI, because the CI bench runs the logic in d_cosim, and the analog alone draws 50.6 uA at tt. The routed logic in kit cells beside the analog (``make supply-routed``, chgtol 1e-15) gives the figures below, with done on its tick 192. It is met, but a run takes about two hours of one core, so CI cannot hold the row and it stays open.
+
+==========================================  ==============  ===========
+Window at tt                                Whole IP (uA)   Logic (uA)
+==========================================  ==============  ===========
+calibration, reset release to done          55.231          7.887
+calibration's dark read (for a read cycle)  59.801          9.202
+first 20 ticks after done (for exposure)    56.427          6.666
+whole line, 10,019 ticks                    56.439          6.675
+==========================================  ==============  ===========
+
+A transistor run cannot reach the end of a 10,019-tick line, so the line is put together from two windows, weighted by their ticks: the calibration's dark read, which switches the same nets as a line's 35-tick read cycle, and the first 20 ticks after done for the rest of the line. The read cycle's zero edges and top rise and the counter's upper bits are in neither window. idd_ua is the larger of the line and calibration, 56.439 uA. The logic draws more than the 5 uA of its budget, and the analog 49.8 uA. The figures come from one run of ``make supply-routed`` on commit c26ed4f's bench (the analog blocks on their schematics with the OTA and trim DAC extracted, the logic as the routed netlist of the flow in kit cells), which took 116 minutes of one core.
 
 Response
 --------

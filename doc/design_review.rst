@@ -59,7 +59,7 @@ First review
      - The supply bench misses the logic's current, which runs in d_cosim.
      - major
      - supply_current stays open until the routed logic is simulated at transistor level.
-     - supply bench at tt; ``make supply-routed`` runs the routed logic in kit cells beside the analog and fails unless done rises on its tick. The logic drew 12.1 to 12.9 uA in calibration against its 5 uA budget before its registers were put behind four clock gates. The routed logic alone in ngspice slipped at 20 of 39 rising edges at the default charge tolerance and at none with chgtol 1e-15 or 1e-16, so the slips were numerical. The bench now runs at 1e-15, and no such run beside the analog has reached its end, so the row stands in the open list
+     - supply bench at tt; ``make supply-routed`` runs the routed logic in kit cells beside the analog and fails unless done rises on its tick. The logic drew 12.1 to 12.9 uA in calibration against its 5 uA budget before its registers were put behind four clock gates. The routed logic alone in ngspice slipped at 20 of 39 rising edges at the default charge tolerance and at none with chgtol 1e-15 or 1e-16, so the slips were numerical. At 1e-15 the whole IP draws 56.4 uA over a line at tt (logic 6.7 uA), but a run takes about two hours of one core, so CI cannot hold the row and it stands in the open list
    * - R10
      - The trim correction scales with temperature while threshold mismatch does not, so a code found cold is too strong when hot.
      - minor

@@ -224,7 +224,7 @@ At the default tolerance the same run took about 85 minutes of one core beside C
 
 A run to 12 us at the default tolerance, saving the counter's bits and the gated clocks, showed where the counts go wrong. At 8 of about 100 rising edges the counter kept a bit at 1 that should have cleared (19 to 22 at 4.05 us, 27 to 29, 35 to 39), and once it dropped a bit between edges. ngspice crossed each 1 ns clock edge in about five time points, and the clock tree, the gated clocks and the counter's lowest bit all switched within one step of 0.18 ns. The kit cells' nodes hold a few fC, less than the default charge tolerance of 10 fC, so the truncation error barely limits their steps, and a register's master and slave can move within one step. The likely fix is a charge tolerance below the cells' node charge (for example chgtol 1e-16), which the startup deck suggests costs two to three times the points at every edge.
 
-The routed netlist was then run alone in ngspice for 6 us (kit cells, clock and reset through 100 Ohm with 1 ns edges, cmp held low, each output loaded by a kit cell), so that the analog could be ruled out and each rising edge checked against the expected count. At the default charge tolerance 20 of 39 edges gave a wrong count, with about 17 time points in the 3 ns after each source edge and steps of up to 0.9 ns there. With chgtol 1e-16 every edge counted right, at 197 points an edge and 4.5 times the CPU time (55 minutes), and with chgtol 1e-15 every edge counted right at 97 points an edge and twice the CPU time (25 minutes). The slips were therefore numerical and not a race in the netlist. The routed supply bench now runs at chgtol 1e-15, which tightens a tolerance and loosens none. A run beside the analog at that tolerance needs some hours of one core, and the two started in this work (1e-15 and 1e-16) had not reached their end when the work stopped, so the supply row still has no figure.
+The routed netlist was then run alone in ngspice for 6 us (kit cells, clock and reset through 100 Ohm with 1 ns edges, cmp held low, each output loaded by a kit cell), so that the analog could be ruled out and each rising edge checked against the expected count. At the default charge tolerance 20 of 39 edges gave a wrong count, with about 17 time points in the 3 ns after each source edge and steps of up to 0.9 ns there. With chgtol 1e-16 every edge counted right, at 197 points an edge and 4.5 times the CPU time (55 minutes), and with chgtol 1e-15 every edge counted right at 97 points an edge and twice the CPU time (25 minutes). The slips were therefore numerical and not a race in the netlist. The routed supply bench now runs at chgtol 1e-15, which tightens a tolerance and loosens none. At the default tolerance the clock tree's delay of 0.55 ns came out between -0.09 and 0.34 ns, and one counter bit fell while its leaf clock was still low, which no register can do. At 1e-15 and 1e-16 the tree's delay was 0.54 and 0.55 ns and the counter's clock-to-output delay 0.25 ns in both. Timing analysis at tt with ideal wires gives the counter's hold paths at least 0.48 ns of slack. The whole run at 1e-15 took 116 minutes of one core on a quiet machine (analog blocks on their schematics with the OTA and trim DAC extracted), with rs on tick 60, share on tick 97 and done on tick 192, and gave 56.4 uA over a line, of which the logic drew 6.7 uA. It is too long for CI and stays a make target.
 
 Logic path in a folder with capitals
 ------------------------------------

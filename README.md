@@ -26,7 +26,7 @@ The datasheet (doc/datasheet.rst) gives the pins, operating conditions, timing, 
 | gain, anode 0 to 0.45 V | 0.75 to 1.0 | 0.801 (ss_hot) | whole column |
 | dark_noise | at most 0.8 mV | 0.635 mV (ff_hot) | .noise and kT/C terms |
 | settling | at most 4 us | 3.42 us at tt, ss_hot, ff_hot; open at ss_cold | whole column |
-| supply_current | at most 60 uA | open in CI; 56.4 uA at tt from `make supply-routed` | whole column, logic in kit cells |
+| supply_current | at most 60 uA | open in CI; 56.4 uA at tt from one run of `make supply-routed` (bench of commit c26ed4f) | whole column, logic in kit cells |
 | residual_offset, mean + 3 sigma of 30 | at most 2.5 mV | 1.626 mV (ss_cold) | DC transfer, search on the model |
 | calibration_time | at most 40 us | 19.25 us (every sample) | whole column with logic |
 | calibration_accuracy | at most 1.5 mV | 0.967 mV (ff_hot sample 2) | whole column with logic |
@@ -38,7 +38,7 @@ The datasheet (doc/datasheet.rst) gives the pins, operating conditions, timing, 
 
 Two rows are open in signoff/pending. At ss_cold a bright line after a dark one settles to 0.56 mV of the steady line and never to the 0.5 mV of the settling row (three attempts in doc/failures.rst). The supply row has no figure in CI, because the CI supply bench runs the logic in d_cosim, and the analog alone draws 50.6 uA at tt. With the routed logic in kit cells beside the analog (`make supply-routed`) the whole IP draws 56.4 uA over a line at tt, of which the logic draws 6.7 uA, against the 60 uA limit. That run needs a charge tolerance below the kit cells' node charge (chgtol 1e-15), because at the default tolerance the tick counter slipped even with no analog beside it, and it takes about two hours of one core, too long for CI.
 
-The full 1 ms exposure (`make full-exposure`) ran to its end at tt, ss_cold and ff_hot: the calibration read held over a whole line droops by at most 0.005 mV, and at ff_hot a dark line read after the full exposure sits 0.14 mV from the calibration read (datasheet).
+The full 1 ms exposure (`make full-exposure` on commit 507f08b, one run a corner) ran to its end at tt, ss_cold and ff_hot: the calibration read held over a whole line droops by at most 0.005 mV, and at ff_hot a dark line read after the full exposure sits 0.14 mV from the calibration read (datasheet).
 
 The main function at work, from the startup bench at tt (written by `make sim`): the search in each comparator polarity, the kept code and the dark read after done.
 

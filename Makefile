@@ -9,7 +9,7 @@ LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM_HOME := $(abspath $(BUILD)/home)
 
-.PHONY: all netlists logic layout routed sim test crossings full-exposure drift supply-routed clean
+.PHONY: all netlists logic layout routed sim test crossings full-exposure drift miss-rates supply-routed clean
 
 all: netlists logic layout
 
@@ -88,6 +88,14 @@ drift: all
 	signoff sim signoff/satcol.toml trim --corner tt --at temp=$(DRIFT_TEMPERATURES) --samples 8 -j 4 \
 	  --out build/drift
 	tclsh scripts/drift.tcl build/drift/spec/trim | tee build/drift/drift.txt
+
+# MISS RATES
+# The trim bench with 1000 calibrations a sample on the model at every corner, for the datasheet's
+# miss rates. CI's trim bench takes each sample's first calibration only.
+miss-rates: all
+	signoff sim signoff/miss_rates/miss_rates.toml miss_rates --corner tt,ss_cold,ss_hot,ff_hot \
+	  --samples 30 -j 4 --out build/miss_rates
+	tclsh scripts/miss_rates.tcl build/miss_rates/spec/miss_rates | tee build/miss_rates/miss_rates.txt
 
 # SUPPLY WITH THE ROUTED LOGIC
 # The whole column at tt with the routed logic in kit cells at chgtol 1e-15, about two hours of one

@@ -59,7 +59,6 @@ set period $column::period
 set vectors {i(vsupply) i(v.xdut.xlogic.vlogic) v(done) v(rst_n) v(xdut.rs_b) v(xdut.share)}
 set stop [expr {[column::tick $column::doneTick] + ($exposureTicks + 2) * $period}]
 set deck [column::deck $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) none $vdd dark $stop $vectors]
-# The kit-cell logic is included ahead of satcol.spice, so its satcol_control replaces the d_cosim one.
 # The charge tolerance is set to 1 fC, below the kit cells' node charge, because at the default of
 # 10 fC ngspice took a clock edge through the whole tree and the registers in one time step, and the
 # tick counter slipped. At 1 fC the logic's delays come within 0.01 ns of those at 0.1 fC, in half
@@ -68,10 +67,6 @@ set satcol ".include [file join $root spice satcol.spice]"
 set count 0
 set lines {}
 foreach line [split $deck \n] {
-    if {[string match ".model satcol_logic d_cosim *" $line]} {
-        incr count
-        continue
-    }
     if {$line eq $satcol} {
         lappend lines ".include [file join $root spice control_cells.spice]" ".include $routed"
         incr count
@@ -82,7 +77,7 @@ foreach line [split $deck \n] {
         incr count
     }
 }
-if {$count != 3} {
+if {$count != 2} {
     fail "the column deck no longer has the lines this bench changes"
 }
 if {[catch {column::simulate $folder supply [join $lines \n] $vectors} waves]} {

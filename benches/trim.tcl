@@ -72,6 +72,7 @@ xhold col xp xn vcmi vdd 0 vdd 0 rst rst_b 0 vdd vdd 0 sample_hold
 * only gmin stepping converges, so the direct try is skipped and the sweep's own try is cut to
 * 10 iterations. That takes about 25% less time, and the converged points move by up to 0.16 mV
 * in the input common mode and 0.05 mV in a sample's residual, inside the solver's tolerance.
+* The reset phase takes only the three codes that it prints, each as its own operating point.
 .options noopiter itl2=10
 
 .control
@@ -102,14 +103,13 @@ end
 * kept code would store instead.
 alter vrst dc = $env(SIGNOFF_VDD)
 alter vrstb dc = 0
-dc vcode 0 31 1
-let od = 1000*(v(outp)-v(outn))
 foreach code 16 0 31
-  let value = od\[\$code\]
+  alter vcode dc = \$code
+  op
+  let value = 1000*(v(outp)-v(outn))
   echo \"reset_term_\$code = \$&value\"
 end
-let ocm = (v(outp)+v(outn))/2
-let ocm_last = ocm\[31\]
+let ocm_last = (v(outp)+v(outn))/2
 echo \"reset_output_cm_v = \$&ocm_last\"
 .endc
 .end
@@ -301,10 +301,14 @@ if {[catch {
 }
 
 # SEARCH ON THE MODEL
-# The sample's own calibration comes first, then more of them with fresh noise, all from the
-# sample's seed. Each kept code is judged on the transfer as a read sees it, and the draws above
-# the specification's 2.5 mV are counted.
-set draws 1000
+# The sample's own calibration comes first, and the rows take it. make miss-rates asks for more of
+# them with fresh noise, all from the sample's seed, and counts the kept codes two from the best and
+# the draws above the specification's 2.5 mV, each judged on the transfer as a read sees it.
+set draws [expr {[llength $argv] ? [lindex $argv 0] : 1}]
+if {![string is integer -strict $draws] || $draws < 1} {
+    puts stderr "trim: the number of calibrations must be a positive integer, got $draws"
+    exit 1
+}
 set noise [dict create comparator $comparator_noise ota $ota_noise sampled $sampled_noise]
 if {[catch {
     set parameters [trim::parameters $offsets [list 0 $reset(0) 16 $reset(16) 31 $reset(31)] $thresholds $noise]
@@ -329,6 +333,11 @@ puts "t_int_ns = [format %.4g [expr {$t_int * 1e9}]]"
 foreach name {comparator_noise ota_noise sampled_noise} {
     puts "${name}_mv = [format %.4f [set $name]]"
 }
-foreach name {code_straight code_crossed kept_code residual_mv draws two_code_misses two_code_miss_percent over_limit_draws over_limit_percent worst_residual_mv} {
+foreach name {code_straight code_crossed kept_code residual_mv} {
     puts "$name = [dict get $search $name]"
+}
+if {$draws > 1} {
+    foreach name {draws two_code_misses two_code_miss_percent over_limit_draws over_limit_percent worst_residual_mv} {
+        puts "$name = [dict get $search $name]"
+    }
 }

@@ -142,6 +142,46 @@ Review of the first whole circuit
      - The budget below is written at ss_cold from measured terms, each with the bench that measures it. The reset-phase and crossbar terms are carried into residual_offset, the read-only terms into read_gap and the whole-circuit rows, and noise waits for the model.
      - trim bench (residual_offset), startup bench (read_gap, function), pixel release bench
 
+Review of the built design
+--------------------------
+
+A fourth review read the design with its model, logic and drawn core, and checked D1, D2 and D4 on short pixel-level runs on the corner headers that CI writes. D1 and D2 were run again here from the same decks. The bench side of D1 and D4 and all of D5 are fixed. The circuit side of D1, and D2 and D3, are the work of the next release (a read with no line memory, a zero release that calibration can match, and the supply row met with margin).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - D1
+     - Every whole-column bench drove the anode with a voltage through 10 MOhm, a restoring conductance of 100 nS, where the specified sensor has I_ph/(n V_T), about 55 nS at 2 nA at tt and far less when cold. When RD1 connects C1 from the previous line's share level, the column steps and the step reaches the anode through the follower's gate. At tt with 2.09 nA the column at the end of RD1 differs by 0.71 mV between a dark and a bright previous line, against 0.11 mV with the 10 MOhm drive.
+     - blocker
+     - Bench side: gain and settling are plain decks that drive the anode with a photocurrent beside the kit diode, and no bench drives it through a resistor. Circuit side (next release): both bottom plates go to one fixed level before RD1, in every read and in calibration, and the V_CMI string returns to the current that its remaining job needs.
+     - settling deck at every corner, with dark, mid, bright and 10 pA lines, bright after dark and dark after bright (SETTLING_RUN)
+   * - D2
+     - zero and zero_b come from two separately starved ramps in the phase driver. At ff_hot zero_b crosses mid-supply 0.14 to 0.17 us before zero, and the dark anode moves -0.65 to -0.84 mV. Calibration holds zero, so residual_offset never sees this term.
+     - major
+     - Next release: zero_b becomes the true complement of zero from one ramp current, the pixel release bench drives the pixel through the real phase driver with mismatch as a row of its own, and residual_offset carries each sample's release term.
+     - read_gap at every corner until then (startup bench)
+   * - D3
+     - supply_current has almost no margin. At tt the analog draws 50.6 uA and the routed logic 6.7 uA over a line, against 60 uA.
+     - major
+     - Next release: the V_CMI string after D1's fix, and a fifth clock gate for the position counter's upper bits.
+     - make supply-routed (56.4 uA at tt until then)
+   * - D4
+     - Through 10 MOhm from 0.45 V the kit diode held the anode at 0.224 V at ss_hot and ff_hot, so the gain row was measured only up to 0.22 V there.
+     - minor
+     - The gain deck takes the diode's own current at each level from a DC sweep of a replica in the same run, and a flash charges the anode to the level first. It prints the anode at each level.
+     - gain deck at every corner (GAIN_RUN)
+   * - D5
+     - The flow timed hold at ff_100C_1v95, but ff_n40C_1v95 has the faster register and the logic runs at -40 C. Hold slack was 0.103 ns.
+     - minor
+     - The routed block was timed at every kit Liberty inside the range. The fast corner is now ff_n40C_1v95 (least hold slack) and the slow one stays ss_n40C_1v60 (least setup slack), as flow/config.mk says.
+     - flow bench (FLOW_RUN)
+
 Residual budget at ss_cold
 ^^^^^^^^^^^^^^^^^^^^^^^^^^
 

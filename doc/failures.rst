@@ -85,8 +85,8 @@ Netlisting that stopped without a message
 
 xschem exited with code 10 and no netlist for the crossbar and comparator. Their port instances were all iopin while the symbols declared some pins in or out, and the port type must match each symbol pin's direction.
 
-Settling at ss_cold (open)
---------------------------
+Settling after a change of light (open)
+---------------------------------------
 
 The settling bench at ss_cold finds the held output of a bright line after a dark one 0.78 mV from that of a steady bright line, and a dark line after a bright one 0.53 mV from a steady dark line, so neither read settles to 0.5 mV within its line. The other corners settle in 3.41 us at worst. Three attempts are recorded, each from one settling run at ss_cold.
 
@@ -150,6 +150,8 @@ Residue of the output short stored at the kept code
 ---------------------------------------------------
 
 The dark read after calibration at ss_cold sample 1 was 2.16 mV while the offset that calibration settled on was 1.14 mV. While rst and top are high the OTA's differential output current, which the trim code sets, flows through the output short, and the voltage across it is stored on C_F when top opens. Calibration stored it at code 16, and every read at the kept code, 0.45 mV apart per code at ss_cold. The DAC now sits at code 16 whenever the short is closed, in reads as in calibration. On the same sample the dark read is 1.36 mV against 1.14 mV, and over 8 samples at ss_cold with kept codes 9 to 18 the read is 0.14 to 0.58 mV from the calibrated offset with no trend in the code (startup bench, schematic OTA and DAC).
+
+On the plain settling deck with the specified photocurrent and no 10 MOhm drive, ss_cold settles in 3.40 us and tt and ss_hot in 3.41 and 3.48 us, but ff_hot fails. There a dark line and a 10 pA line after a bright one end 0.70 and 0.84 mV from the steady line, with the dark anode 0.52 mV lower at the end of RD1 than in a steady dark line, and a bright line after a dark one takes 4.86 us to come within 0.5 mV (settling deck by ``signoff sim`` at the four corners). This is review case D1 with the anode's own conductance in place of the bench's 100 nS, and its fix is a bottom-plate level fixed before RD1, which the next release builds.
 
 Gain bench past its time limit
 ------------------------------
@@ -229,10 +231,31 @@ The routed netlist was then run alone in ngspice for 6 us (kit cells, clock and 
 Logic path in a folder with capitals
 ------------------------------------
 
-A copy of the project in /work/varB ran the startup bench with the logic absent: ngspice reported the d_cosim model with 0 inputs and 0 outputs, and done never rose. ngspice lowercases the deck's text, the quoted ``sim_args`` path included, so the compiled logic was looked for in /work/varb. The project must therefore sit in a folder whose path has no capital letter. The same copy under a lowercase name ran normally.
+A copy of the project in /work/varB ran the startup bench with the logic absent, and in a clone under a folder with capitals ``make sim`` failed at every sample with "startup: reset release or done not seen". ngspice lowercases the deck's text, the quoted ``sim_args`` path included, so vvp reported "Unable to open input file" and d_cosim warned that the model had 0 inputs and 0 outputs. None of those lines starts with error, so the run went on with the logic's outputs held at zero, and in most trials ngspice also hung inside ivlng (4 of 6, both threads waiting on each other). ``spice::run`` now links every d_cosim file into the run folder under a lower-case name and names it relative to that folder, which ivlng resolves from ngspice's working folder. It also fails on the lines that vvp, ivlng and d_cosim print when the logic does not load, quoting the line, and stops ngspice at the first one. Tests in tests/column.test and tests/spice.test run the logic from a folder with capitals and two logic files that cannot load. The startup bench at tt from a clone under /tmp/helper_folder/SatCol_Clone gave the datasheet's figures (done at 19.253 us, dark read 0.4597 mV).
 
 Trim transfer from DC sweeps
 ----------------------------
 
 Each trim run took about 75 s, and its DC transfer about 40 s of it: 40 operating points, each reloading the circuit after ``alterparam`` and each converging only through gmin stepping, because Newton's direct try fails on the DC-equivalent network every time (1000 iterations did not help, and took 8 minutes). The code is now one swept source whose binary digits drive the DAC's inverters, and the reset phase is switched by ``alter``, so two DC sweeps give all 32 codes in both phases. Each sweep step still fell back to gmin stepping, and the sweeps alone took longer than the operating points. With the direct try skipped (``noopiter``) and the sweep's own try cut to 10 iterations the deck took 36 s against 48 s for the old one on the same loaded machine. On two samples at ss_cold every printed figure was the same as before. Over 30 samples at ss_cold, though, 25 moved: the input common mode by up to 0.16 mV, the reset-phase term and a sample's residual by up to 0.05 mV, and residual_offset from 1.629 to 1.626 mV (trim bench of commit a60b306 by ``signoff sim``, against the CI run of commit 507f08b). The converged point of this network is therefore uncertain by about 0.05 mV whichever path the solver takes, well inside Newton's tolerance on nodes near 0.8 V. We kept the sweeps, and the datasheet gives the trim figures of the new run.
+
+The reset phase then still swept all 32 codes to print three of them. It now takes codes 16, 0 and 31 as three operating points (``alter`` of the code source, then ``op``), and the whole deck took 15.3 s where it had taken 27.7 s, with every printed figure the same to its last digit (one sample at tt, run alone). An operating point for each of the 32 codes of the transfer was slower than the sweep (26.8 s for the deck against 21.5 s), so the transfer stays a sweep.
+
+The comparator's threshold search, 16 transients of 0.3 us, took 14 to 16 s a sample at a maximum step of 0.1 ns. At 0.25 ns it took 5 to 8 s and gave the same thresholds in both polarities on ten samples at tt, ss_cold and ff_hot. At 0.5 ns one threshold moved by one step of the bisection (0.125 mV), so the search runs at 0.25 ns.
+
+Read-cycle decks on the specified sensor
+----------------------------------------
+
+The gain and settling benches ran the whole column with the logic in d_cosim through a calibration, and drove the anode with a voltage through 10 MOhm. They are now plain decks (benches/gain.sp and benches/settling.sp) around one include, benches/read_cycle.spice, which feeds the phase driver the logic's read-cycle outputs through kit buffers and drives the anode with a photocurrent beside the kit diode. The first runs at tt failed in four ways.
+
+- The first read after start came from a line whose plates had been sampled with the row deselected, as in the logic's reset state, so C1 brought about 1.3 V to the column at the next RD1 and kicked the dark anode by 79 mV. That read sat 1.2 mV from the next dark read. The row is now selected from the start, the reset state lasts 40 ticks so that the CMFB brings the output common mode from the operating point (0.08 V) to its level, and the first two dark reads agree within 0.01 mV.
+- With a fixed 20 fF and the whole exposure, each level came out at 64% of its aim, because the slow zero release opens the switch about 1 us after zero falls, the diode's capacitance rises from 20.1 fF at 0 V to 28.6 fF at 0.45 V, and the exposed pixel adds 3.8 fF (AC runs at tt). The deck now takes the replica diode's capacitance at each level from an AC run in the same deck.
+- With a steady light that charged the anode through the exposure, the anode still rose by 25 to 200 mV/us at the end of RD1, and the column's lag gave step gains from 0.748 to 1.016 at tt, where the old static bench gave 0.824 to 0.945. The light is now the diode's own current at the level, which holds the anode still as after a full exposure, and a flash after the zero release brings the anode to the level first. At the cold corners the steady light alone would take seconds.
+- With the light changed at the flash, the released anode charged for 0.4 us with the bright line's light before the next line's darker light began, and a dark line after a bright one read 48 to 59 mV from a steady dark line at tt, ss_hot and ff_hot. Light that falls now changes at position 30, while zero shorts the anode, and light that rises changes with the flash. With the light changed at position 30 in both directions, the brighter light charged the anode ahead of the flash by up to 13 mV at tt, and the anode then fell by up to 24 mV through RD1 at levels 0.35 to 0.45 V.
+
+A maximum step of 10 ns in place of 2 ns took the settling deck at tt from 11.0 to 8.5 minutes on the same loaded machine, and moved its errors by 0.01 mV and its settling times by 4 ns or less, so both decks use it.
+
+Flow's fast corner
+------------------
+
+The flow timed hold at the kit's ff Liberty at 1.95 V and 100 C on the belief that hot is fastest, and reported 0.103 ns of hold slack. At 1.95 V the sky130_fd_sc_hd cells are faster at -40 C, and the routed block timed in OpenSTA at ff_n40C_1v95 had 0.093 ns on the reset synchronizer's direct path (clock-to-output 0.187 ns against 0.199 ns). The routed block was timed at every kit Liberty that can stand for a point of the supply and temperature range (five ff, three ss and two tt files). ff at 1.95 V and -40 C has the least hold slack and ss at 1.60 V and -40 C the least setup slack, so the flow now repairs and times hold at the former. The flow bench then gave 0 routing violations, 45.165 ns of setup slack and 0.175 ns of hold slack.
 

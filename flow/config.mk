@@ -11,12 +11,16 @@ export SYNTH_HDL_FRONTEND = slang
 export VERILOG_DEFINES = -D OPENROAD_CLKGATE
 
 # CORNERS
-# The slow corner is the kit's slowest Liberty (ss, 1.60 V, -40 C) and the fast one its fastest
-# (ff, 1.95 V, 100 C). The supply range 1.62 to 1.98 V lies inside them but for the last 30 mV.
+# The kit has no Liberty at 1.62 or 1.98 V, so its 1.60 V and 1.95 V files stand for the ends of
+# the supply range. Timed one at a time on the routed block, ss at 1.60 V and -40 C gave the least
+# setup slack and ff at 1.95 V and -40 C the least hold slack. At 1.95 V the cells are faster cold
+# than at 100 C, while at 1.60 V they are slower cold. The 30 mV that ff lacks at the top of the
+# range would cost under 10 ps of hold slack on the trend from 1.76 V, well inside the hold
+# margin below.
 SATCOL_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(SATCOL_LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v60.lib
-export FAST_LIB_FILES = $(SATCOL_LIBERTY)/sky130_fd_sc_hd__ff_100C_1v95.lib
+export FAST_LIB_FILES = $(SATCOL_LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # FLOORPLAN AND REPAIR
 # At 30% the four clock gates' trees left two met3 spacing violations that detailed routing

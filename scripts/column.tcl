@@ -39,6 +39,7 @@ proc column::line_start {index} {
 }
 
 # DECK
+# logic is the compiled RTL for d_cosim, or "none" for a bench that brings its own satcol_control.
 # anode is the sensor's drive: "dark" for the diode alone, or a PWL list of time and volts that
 # reaches the anode through 10 MOhm, the way a lit diode would settle to its open-circuit voltage.
 proc column::deck {root header netlist logic vdd anode stop vectors} {
@@ -53,7 +54,10 @@ proc column::deck {root header netlist logic vdd anode stop vectors} {
     lappend lines "* satcol column"
     lappend lines ".include $header" ".include $netlist"
     lappend lines ".include [file join $root spice readout.spice]" ".include [file join $root spice satcol.spice]"
-    lappend lines ".model satcol_logic d_cosim simulation=\"ivlng\" sim_args=\[\"$logic\"\]"
+    if {$logic ne "none"} {
+        lappend lines ".include [file join $root spice control_cosim.spice]"
+        lappend lines ".model satcol_logic d_cosim simulation=\"ivlng\" sim_args=\[\"$logic\"\]"
+    }
 
     lappend lines "" "* SUPPLY AND BIAS"
     lappend lines "vsupply supply 0 pwl(0 0 $ramp $vdd)"

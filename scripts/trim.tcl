@@ -208,3 +208,30 @@ proc trim::draw_figures {seen runs limit} {
         over_limit_percent [expr {100.0 * $over / $draws}] \
         worst_residual_mv $worst]
 }
+
+# MISS RATES OVER A CORNER
+# outputs holds one trim bench output a sample, each with its draws. Returns the calibrations, the
+# two-code misses and the draws above the limit summed over the samples, and the worst residual.
+proc trim::miss_rates {outputs} {
+    if {![llength $outputs]} {
+        error "no trim outputs to count"
+    }
+    set totals [dict create draws 0 two_code_misses 0 over_limit_draws 0 worst_residual_mv 0.0]
+    foreach output $outputs {
+        foreach name {draws two_code_misses over_limit_draws worst_residual_mv} {
+            if {![regexp -line "^$name = (\\S+)\\s*$" $output -> value] || ![string is double -strict $value]} {
+                error "trim output without a number for $name"
+            }
+            if {$name eq "worst_residual_mv"} {
+                dict set totals $name [expr {max([dict get $totals $name], $value)}]
+            } else {
+                dict incr totals $name $value
+            }
+        }
+    }
+    set draws [dict get $totals draws]
+    dict set totals samples [llength $outputs]
+    dict set totals two_code_miss_percent [expr {100.0 * [dict get $totals two_code_misses] / $draws}]
+    dict set totals over_limit_percent [expr {100.0 * [dict get $totals over_limit_draws] / $draws}]
+    return $totals
+}

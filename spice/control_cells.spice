@@ -1,6 +1,4 @@
 * satcol logic as the routed netlist's kit cells (satcol_ctrl, which make builds into build/flow)
-* Included ahead of satcol.spice, this satcol_control is the one that ngspice keeps, and the
-* d_cosim one there is dropped with a redefinition warning.
 
 .subckt satcol_control rst_n clk cmp zero rs rd1 rd2 top share rst pol strobe d4 d3 d2 d1 d0
 + t4 t3 t2 t1 t0 done vdd vss

@@ -77,4 +77,25 @@ test logic-missing {a root without the compiled logic fails} -body {
     column::compiled_logic /nonexistent
 } -returnCodes error -match glob -result {*missing, run make*}
 
+# LOGIC FROM A FOLDER WITH CAPITALS
+# ngspice lowercases the deck, so this run finds the logic only through the link in its run folder.
+test logic-capitals {the compiled logic loads from a folder with capitals and raises done at its tick} -setup {
+    set folder [makeDirectory Logic_Capitals]
+} -body {
+    set logic [column::compiled_logic $::project_root]
+    file mkdir [file join $folder Compiled]
+    set named [file join $folder Compiled Satcol_Short]
+    file copy -force $logic $named
+    set handle [open [file join $::project_root tests cases logic_alone.spice] r]
+    set deck [string map [list @LOGIC@ $named] [read $handle]]
+    close $handle
+    set done [spice::figure [spice::run $folder logic_alone $deck] done_time]
+
+    # tick 0 is the clock edge at 105.5 ns, the first one after the release at 101 ns
+    set tick [expr {105.5e-9 + $column::doneTick * 10e-9}]
+    expr {$done > $tick && $done < $tick + 10e-9}
+} -cleanup {
+    removeDirectory Logic_Capitals
+} -result 1
+
 cleanupTests

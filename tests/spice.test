@@ -1,6 +1,8 @@
 package require tcltest 2
 namespace import tcltest::*
-source [file join [file dirname [file dirname [file normalize [info script]]]] scripts spice.tcl]
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+source [file join $::project_root scripts spice.tcl]
+set cases [file join $::project_root tests cases]
 
 test figure-known {the last value of a name is taken} -body {
     spice::figure "a = 1\ngain = 0.91\ngain = 0.93\n" gain
@@ -71,5 +73,45 @@ test run-error {an ngspice error fails the run} -body {
     set folder [makeDirectory run_error]
     spice::run $folder broken "broken\nv1 a 0 1\nx1 a nosuchcell\n.control\nop\n.endc\n.end"
 } -returnCodes error -match glob -result {*failed*}
+
+# D_COSIM LOGIC
+proc logic_deck {logic} {
+    set handle [open [file join $::cases logic_alone.spice] r]
+    set deck [string map [list @LOGIC@ $logic] [read $handle]]
+    close $handle
+    return $deck
+}
+
+test logic-link {a d_cosim file is linked into the run folder under a lower-case name} -setup {
+    set folder [makeDirectory Link_Folder]
+    set target [makeFile {} Compiled_Logic]
+} -body {
+    set deck [spice::link_logic $folder [logic_deck $target]]
+    list [regexp {sim_args=\["compiled_logic"\]} $deck] [file readlink [file join $folder compiled_logic]]
+} -cleanup {
+    removeDirectory Link_Folder
+    removeFile Compiled_Logic
+} -result [list 1 [file join [temporaryDirectory] Compiled_Logic]]
+
+test logic-link-missing {a missing d_cosim file fails before ngspice runs} -body {
+    spice::link_logic [temporaryDirectory] [logic_deck /nonexistent/satcol_short]
+} -returnCodes error -result {d_cosim file /nonexistent/satcol_short missing}
+
+test run-logic-missing {logic that ngspice cannot open fails the run with its line} -setup {
+    set folder [makeDirectory Run_Logic_Missing]
+} -body {
+    spice::run $folder missing [logic_deck nosuchlogic]
+} -cleanup {
+    removeDirectory Run_Logic_Missing
+} -returnCodes error -result {ngspice run missing failed: nosuchlogic: Unable to open input file.}
+
+# ngspice hangs inside ivlng after this failure in most runs, until spice::run stops it.
+test run-logic-unreadable {a file that is not compiled logic fails the run with its line} -setup {
+    set folder [makeDirectory Run_Logic_Unreadable]
+} -body {
+    spice::run $folder unreadable [logic_deck [file join $cases logic_not_compiled.txt]]
+} -cleanup {
+    removeDirectory Run_Logic_Unreadable
+} -returnCodes error -result {ngspice run unreadable failed: logic_not_compiled.txt:1: syntax error}
 
 cleanupTests

@@ -230,4 +230,22 @@ test model-missing-parameter {a parameter file without the noise stops the model
     trim::model $root $work [string map {sampled_noise other_name} $parameters] 1 1
 } -returnCodes error -match glob -result {*sampled_noise missing*}
 
+
+# MISS RATES
+test miss-rates-sum {the rates count every calibration of every sample, and the worst is kept} -body {
+    set first [case_text trim_miss_rates.txt]
+    set second [string map {"two_code_misses = 7" "two_code_misses = 3" "worst_residual_mv = 2.61" "worst_residual_mv = 1.90"} $first]
+    set rates [trim::miss_rates [list $first $second]]
+    list [dict get $rates samples] [dict get $rates draws] [format %.2f [dict get $rates two_code_miss_percent]] \
+        [format %.3f [dict get $rates over_limit_percent]] [dict get $rates worst_residual_mv]
+} -result {2 2000 0.50 0.100 2.61}
+
+test miss-rates-missing {an output without its draw counts fails} -body {
+    trim::miss_rates [list "residual_mv = 0.012\ndraws = 1"]
+} -returnCodes error -result {trim output without a number for two_code_misses}
+
+test miss-rates-empty {no outputs fail} -body {
+    trim::miss_rates {}
+} -returnCodes error -result {no trim outputs to count}
+
 cleanupTests

@@ -1,0 +1,139 @@
+* read cycles of the column without calibration: supply, bias, clock, the logic's phase outputs, sensor and loads
+
+* TIMING
+* Line positions follow the read-cycle table of the phase timing note. Line 0 starts after lead ticks
+* of the reset state, in which the switched-capacitor CMFB brings the output common mode from the
+* operating point to its level. Read n is the one taken in line n, exposed from line n-1 on, so read 0
+* is never used.
+.param tick=100n first_edge=50n lead=40 exposure=30 line_ticks={exposure+19}
+.param line={line_ticks*tick}
+.param output_delay=0.4n edge=0.2n
+.param origin={first_edge+lead*tick+output_delay}
+
+* SUPPLY AND BIAS
+vsupply supply 0 {vdd}
+rsupply supply vdd 2
+cdecouple vdd 0 100p
+ibias vdd ibias_source 2u
+rbias ibias_source ibias 1k
+
+* CLOCK AND RESET
+vclock clock_source 0 pulse(0 {vdd} {first_edge} 1n 1n {tick/2-1n} {tick})
+rclock clock_source clk 100
+rreset vdd rst_n 100
+
+* SENSOR
+* rs_int=0 because the kit diode's internal series resistance leaves its junction without charge in a transient.
+* The photocurrent iph comes from the deck. The replica gives the diode's own current at this corner.
+xsensor anode 0 sky130_fd_pr__diode_pd2nw_05v5 area=24.5 perim=19.8 rs_int=0
+vreplica replica 0 0 ac 1
+xreplica replica 0 sky130_fd_pr__diode_pd2nw_05v5 area=24.5 perim=19.8 rs_int=0
+
+* LOADS AND COLUMN
+ccolumn col 0 1p
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+xdut anode col clk ibias rst_n outp outn trim4 trim3 trim2 trim1 trim0 done vdd 0 satcol
+
+* LOGIC OUTPUTS
+* Each phase is a pulse at the line period, starting on its position's tick one register delay after
+* the clock edge, and reaches the phase driver through a kit buffer as the routed logic's outputs do.
+* The reset state (zero, top, rst high, code 16) holds until each first edge, but the row is selected
+* from the start, so line 0 samples the shorted pixel and leaves the plates at a dark line's level.
+* The kept code is 15,
+* so all five DAC bits move at positions 1 and 30, the largest code step that a read can make.
+.subckt satcol_control rst_n clk cmp zero rs rd1 rd2 top share rst pol strobe d4 d3 d2 d1 d0
++ t4 t3 t2 t1 t0 done vdd vss
+vzero zero_drive vss pulse({vdd} 0 {origin+34*tick} {edge} {edge} {(line_ticks-18)*tick-edge} {line})
+vrs rs_drive vss pulse({vdd} 0 {origin+32*tick} {edge} {edge} {tick-edge} {line})
+vrd1 rd1_drive vss pulse(0 {vdd} {origin+3*tick} {edge} {edge} {12*tick-edge} {line})
+vrd2 rd2_drive vss pulse(0 {vdd} {origin+17*tick} {edge} {edge} {11*tick-edge} {line})
+vtop top_drive vss pulse({vdd} 0 {origin+29*tick} {edge} {edge} {(line_ticks-27)*tick-edge} {line})
+vshare share_drive vss pulse(0 {vdd} {origin+31*tick} {edge} {edge} {(line_ticks-31)*tick-edge} {line})
+vrst rst_drive vss pulse({vdd} 0 {origin+30*tick} {edge} {edge} {(line_ticks-29)*tick-edge} {line})
+vhigh high vss {vdd}
+vlow low vss 0
+vcode kept_drive vss pulse(0 {vdd} {origin+30*tick} {edge} {edge} {(line_ticks-29)*tick-edge} {line})
+xzero zero_drive vss vss vdd vdd zero sky130_fd_sc_hd__buf_2
+xrs rs_drive vss vss vdd vdd rs sky130_fd_sc_hd__buf_2
+xrd1 rd1_drive vss vss vdd vdd rd1 sky130_fd_sc_hd__buf_2
+xrd2 rd2_drive vss vss vdd vdd rd2 sky130_fd_sc_hd__buf_2
+xtop top_drive vss vss vdd vdd top sky130_fd_sc_hd__buf_2
+xshare share_drive vss vss vdd vdd share sky130_fd_sc_hd__buf_2
+xrst rst_drive vss vss vdd vdd rst sky130_fd_sc_hd__buf_2
+xpol low vss vss vdd vdd pol sky130_fd_sc_hd__buf_2
+xstrobe low vss vss vdd vdd strobe sky130_fd_sc_hd__buf_2
+xd4 rst_drive vss vss vdd vdd d4 sky130_fd_sc_hd__buf_2
+xd3 kept_drive vss vss vdd vdd d3 sky130_fd_sc_hd__buf_2
+xd2 kept_drive vss vss vdd vdd d2 sky130_fd_sc_hd__buf_2
+xd1 kept_drive vss vss vdd vdd d1 sky130_fd_sc_hd__buf_2
+xd0 kept_drive vss vss vdd vdd d0 sky130_fd_sc_hd__buf_2
+xt4 low vss vss vdd vdd t4 sky130_fd_sc_hd__buf_2
+xt3 high vss vss vdd vdd t3 sky130_fd_sc_hd__buf_2
+xt2 high vss vss vdd vdd t2 sky130_fd_sc_hd__buf_2
+xt1 high vss vss vdd vdd t1 sky130_fd_sc_hd__buf_2
+xt0 high vss vss vdd vdd t0 sky130_fd_sc_hd__buf_2
+xdone high vss vss vdd vdd done sky130_fd_sc_hd__buf_2
+.ends satcol_control
+
+.options method=gear klu
+.csparam tick={tick} line={line} origin={origin}
+
+.control
+set num_threads=1
+
+* DIODE LAW
+* The diode's current on a 5 mV grid and its capacitance on a 25 mV grid, from the replica at this
+* corner. The capacitance comes from the current into a 1 V AC source at 1 MHz, with 2 fF added for
+* the follower gate and the switches. The exposed pixel adds 3.8 fF in an AC run with its column held
+* at tt, but the column follows the anode through a flash, and with 4 fF the levels landed 5% (tt)
+* to 9% (ss_cold) high.
+dc vreplica 0 0.5 0.005
+let diode_a = -i(vreplica)
+setplot const
+let capacitance = vector(19)
+foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
+  let volts = 0.025*$index
+  alter vreplica dc = $&volts
+  ac lin 1 1meg 1meg
+  let const.capacitance[$index] = 2f - imag(i(vreplica))/(2*pi*1meg)
+end
+alter vreplica dc = 0
+setplot const
+let grid = vector(100)
+let current = (dc1.diode_a[0,99] + dc1.diode_a[1,100])/2
+foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 64 65 66 67 68 69 70 71 72 73 74 75 76 77 78 79 80 81 82 83 84 85 86 87 88 89
+  let position = ($index + 0.5)/5
+  let below = floor(position)
+  let grid[$index] = capacitance[below] + (capacitance[below + 1] - capacitance[below])*(position - below)
+end
+
+* LIGHT FOR EACH LEVEL
+* hold[k] is the diode's own current at 25k mV, the steady light that keeps the anode there as after
+* a full exposure. flash[k] is added from position 46 to position 1 and charges the anode from 0 V to
+* the level by then (C dV/dt = I - I_d, by bisection on the time it takes), because at the cold
+* corners the steady light alone would take seconds.
+let flash = vector(19)*0
+let hold = vector(19)*0
+let window = 4*tick
+foreach level 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
+  let top = 5*$level
+  let last = top - 1
+  set last = "$&last"
+  let part = current[0,$last]
+  let charge = grid[0,$last]
+  let low = dc1.diode_a[top]
+  let high = low + 2*mean(charge)*0.005*top/window
+  repeat 60
+    let trial = (low + high)/2
+    let duration = 0.005*mean(charge/(trial - part))*length(part)
+    if duration > window
+      let low = trial
+    else
+      let high = trial
+    end
+  end
+  let hold[$level] = dc1.diode_a[top]
+  let flash[$level] = high - hold[$level]
+end
+.endc

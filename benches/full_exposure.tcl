@@ -31,7 +31,7 @@ set stop [at [expr {$first + 41}]]
 # Only the instants below are measured, because a waveform file of 10,000 ticks would be far
 # larger than the figures need.
 set vectors {v(outp) v(outn) v(done) v(anode)}
-set deck [column::deck $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $logic $vdd dark $stop $vectors]
+set deck [column::deck $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $logic $vdd $stop $vectors]
 set light "iphoto 0 anode $photocurrent"
 set deck [string map [list "\n* LOADS" "$light\n\n* LOADS"] $deck]
 

@@ -49,14 +49,15 @@ if {[catch {
 }
 
 # SAMPLE-AND-HOLD AND DIFFERENCE AMPLIFIER
-# Read lines with the anode driven from 0, 0.35 and 0.7 V through 1 MOhm and the shortest exposure
-# the logic allows. Each gives the column levels that RD1 and RD2 sample and the output they
+# Read lines in the dark and at 20 nA and 4.4 uA, about 0.5 V and 0.7 V of anode at tt, with the
+# shortest exposure the logic allows. Both lights bring the anode to its open-circuit level well
+# before RD1, so it stands still there. Each gives the column levels that RD1 and RD2 sample and the output they
 # leave, so switch charge and the amplifier's closed-loop gain and offset are those of a read.
 # The DC-equivalent network read 0.8% less gain than these reads, because its feedback and
 # common-mode resistors load the OTA's outputs where C_F does not.
 if {[catch {
     set output [spice::run $folder model_amplifier \
-        [model::read_deck $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vdd 21 anode {0 0.35 0.7}]]
+        [model::read_deck $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vdd 21 {0 20e-9 4.4e-6}]]
     set amplifierInput {}
     set amplifierOutput {}
     foreach row [model::lines $output 3] {
@@ -117,7 +118,7 @@ set modelSteps [lrange $modelResponses $agreementCount end]
 # Every point is one line of a single run, in rising order, so each line follows a darker one.
 if {[catch {
     set output [spice::run $folder model_lines \
-        [model::read_deck $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vdd 10000 current $agreementCurrents]]
+        [model::read_deck $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vdd 10000 $agreementCurrents]]
     set rows [model::lines $output $agreementCount]
 } message]} {
     fail $message

@@ -15,7 +15,7 @@ if {[catch {column::compiled_logic $root} logic]} {
 
 set vectors {v(outp) v(outn) v(done) v(rst_n) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xdut.strobe) v(xdut.share)}
 set stop [expr {[column::tick [column::line_start 1]] + 0.1e-6}]
-set deck [column::deck $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $logic $vdd dark $stop $vectors]
+set deck [column::deck $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $logic $vdd $stop $vectors]
 if {[catch {column::simulate $folder startup $deck $vectors} waves]} {
     puts stderr "startup: $waves"
     exit 1

@@ -15,7 +15,7 @@ if {[catch {column::compiled_logic $root} logic]} {
 # The bias reference is fed from vdd, so its 2 uA is counted with the rest.
 set vectors {i(vsupply) v(done) v(rst_n) v(xdut.rd1) v(xdut.rd2) v(xdut.share) v(outp) v(outn)}
 set stop [expr {[column::tick [column::line_start 1]] + 0.1e-6}]
-set deck [column::deck $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $logic $vdd dark $stop $vectors]
+set deck [column::deck $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $logic $vdd $stop $vectors]
 if {[catch {column::simulate $folder supply $deck $vectors} waves]} {
     puts stderr "supply: $waves"
     exit 1

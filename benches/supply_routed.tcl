@@ -58,7 +58,7 @@ set period $column::period
 # DECK
 set vectors {i(vsupply) i(v.xdut.xlogic.vlogic) v(done) v(rst_n) v(xdut.rs_b) v(xdut.share)}
 set stop [expr {[column::tick $column::doneTick] + ($exposureTicks + 2) * $period}]
-set deck [column::deck $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) none $vdd dark $stop $vectors]
+set deck [column::deck $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) none $vdd $stop $vectors]
 # The charge tolerance is set to 1 fC, below the kit cells' node charge, because at the default of
 # 10 fC ngspice took a clock edge through the whole tree and the registers in one time step, and the
 # tick counter slipped. At 1 fC the logic's delays come within 0.01 ns of those at 0.1 fC, in half

@@ -252,6 +252,8 @@ The gain and settling benches ran the whole column with the logic in d_cosim thr
 - With a steady light that charged the anode through the exposure, the anode still rose by 25 to 200 mV/us at the end of RD1, and the column's lag gave step gains from 0.748 to 1.016 at tt, where the old static bench gave 0.824 to 0.945. The light is now the diode's own current at the level, which holds the anode still as after a full exposure, and a flash after the zero release brings the anode to the level first. At the cold corners the steady light alone would take seconds.
 - With the light changed at the flash, the released anode charged for 0.4 us with the bright line's light before the next line's darker light began, and a dark line after a bright one read 48 to 59 mV from a steady dark line at tt, ss_hot and ff_hot. Light that falls now changes at position 30, while zero shorts the anode, and light that rises changes with the flash. With the light changed at position 30 in both directions, the brighter light charged the anode ahead of the flash by up to 13 mV at tt, and the anode then fell by up to 24 mV through RD1 at levels 0.35 to 0.45 V.
 
+The model bench also took its amplifier table from three read lines with the anode driven through 1 MOhm from 0, 0.35 and 0.7 V. They are now lit in the dark, at 20 nA and at 4.4 uA, which hold the anode at 0.510 V and 0.700 V at tt, and the whole column deck lost its resistor drive. model_agreement moved from 1.522 to 1.555 mV and the smallest step of monotonic from 3.739 to 3.735 mV (model bench at tt by ``signoff sim``).
+
 A maximum step of 10 ns in place of 2 ns took the settling deck at tt from 11.0 to 8.5 minutes on the same loaded machine, and moved its errors by 0.01 mV and its settling times by 4 ns or less, so both decks use it.
 
 Flow's fast corner

@@ -40,9 +40,8 @@ proc column::line_start {index} {
 
 # DECK
 # logic is the compiled RTL for d_cosim, or "none" for a bench that brings its own satcol_control.
-# anode is the sensor's drive: "dark" for the diode alone, or a PWL list of time and volts that
-# reaches the anode through 10 MOhm, the way a lit diode would settle to its open-circuit voltage.
-proc column::deck {root header netlist logic vdd anode stop vectors} {
+# The sensor is the kit diode in the dark, and the lit read cycles are the plain decks'.
+proc column::deck {root header netlist logic vdd stop vectors} {
     variable ramp
     variable release
     variable period
@@ -75,10 +74,6 @@ proc column::deck {root header netlist logic vdd anode stop vectors} {
     lappend lines "" "* SENSOR"
     lappend lines "* rs_int=0 because the kit diode's internal series resistance leaves its junction without charge in a transient."
     lappend lines "xsensor anode 0 sky130_fd_pr__diode_pd2nw_05v5 area=24.5 perim=19.8 rs_int=0"
-    if {$anode ne "dark"} {
-        lappend lines "vanode anode_source 0 pwl([join $anode { }])"
-        lappend lines "ranode anode_source anode 10meg"
-    }
 
     lappend lines "" "* LOADS"
     lappend lines "ccolumn col 0 1p"

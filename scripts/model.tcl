@@ -98,16 +98,14 @@ proc model::line_wave {values exposure} {
 }
 
 # TRANSISTOR READ LINES
-# One line for each level through the pixel, column and readout in transistors, with the phase
-# driver's logic inputs driven by the control logic's read cycle and the DAC at code 16. sensor
-# is "current" for photocurrents into the kit diode, or "anode" for anode levels driven through
-# 1 MOhm, which the diode's forward current pulls down at the top of the range. The bias settles
-# with the outputs shorted, and a dark read with zero held places both bottom plates, as
-# calibration leaves them, before the first release.
-proc model::read_deck {root header netlist vdd exposure sensor levels} {
+# One line for each photocurrent into the kit diode through the pixel, column and readout in
+# transistors, with the phase driver's logic inputs driven by the control logic's read cycle and
+# the DAC at code 16. The bias settles with the outputs shorted, and a dark read with zero held
+# places both bottom plates, as calibration leaves them, before the first release.
+proc model::read_deck {root header netlist vdd exposure currents} {
     variable firstRelease
-    model::numbers levels $levels
-    set count [llength $levels]
+    model::numbers currents $currents
+    set count [llength $currents]
     if {$exposure < 21} {
         error "exposure of $exposure ticks leaves no valid output"
     }
@@ -158,18 +156,7 @@ proc model::read_deck {root header netlist vdd exposure sensor levels} {
 
     lappend lines "" "* SENSOR"
     lappend lines "xsensor anode 0 sky130_fd_pr__diode_pd2nw_05v5 area=24.5 perim=19.8 rs_int=0"
-    switch -- $sensor {
-        current {
-            lappend lines "iphoto 0 anode pwl([join [model::line_wave $levels $exposure] { }])"
-        }
-        anode {
-            lappend lines "vanode anode_source 0 pwl([join [model::line_wave $levels $exposure] { }])"
-            lappend lines "ranode anode_source anode 1meg"
-        }
-        default {
-            error "sensor $sensor is neither current nor anode"
-        }
-    }
+    lappend lines "iphoto 0 anode pwl([join [model::line_wave $currents $exposure] { }])"
 
     lappend lines "" "* PIXEL, READOUT AND PHASES"
     lappend lines "xpixel anode col zero zero_b rs_b 0 pixel"

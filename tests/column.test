@@ -17,15 +17,10 @@ test line-start {the first read cycle begins 16 ticks after done} -body {
     list [column::line_start 0] [column::line_start 2]
 } -result {208 306}
 
-test deck-dark {a dark deck has no anode drive} -body {
-    set deck [column::deck /root header.spice cells.spice logic 1.8 dark 1e-6 {v(outp)}]
-    list [string match *vanode* $deck] [string match {*tran 2n 1e-6*} $deck]
-} -result {0 1}
-
-test deck-driven {a driven anode goes through 10 MOhm} -body {
-    set deck [column::deck /root header.spice cells.spice logic 1.8 {0 0 1e-6 0.45} 2e-6 {v(outp)}]
-    regexp {ranode anode_source anode 10meg} $deck
-} -result 1
+test deck-dark {the deck's sensor is the diode alone, with no anode drive} -body {
+    set deck [column::deck /root header.spice cells.spice logic 1.8 1e-6 {v(outp)}]
+    list [string match *vanode* $deck] [string match *ranode* $deck] [string match {*tran 2n 1e-6*} $deck]
+} -result {0 0 1}
 
 # Two read cycles drawn by hand: rd1 falls at 2 and 12, rd2 at 4 and 14, share is high from 5 to 9
 # and from 15 to 19, and the differential output holds 3 mV and then 5 mV.

@@ -214,18 +214,14 @@ test line-wave {the next level is set at position 30 of the line before} -body {
         [expr {abs([lindex $points 2] - ([model::tick [model::position 0 30 10000]] + 2e-9)) < 1e-15}]
 } -result {6 1e-9 1}
 
-test read-deck-sensor {an unknown sensor fails} -body {
-    model::read_deck /root header netlist 1.8 10000 light {1e-9}
-} -returnCodes error -result {sensor light is neither current nor anode}
-
 test read-deck-exposure {an exposure below 21 ticks fails} -body {
-    model::read_deck /root header netlist 1.8 20 anode {0}
+    model::read_deck /root header netlist 1.8 20 {0}
 } -returnCodes error -match glob -result {*leaves no valid output}
 
-test read-deck-lines {each line measures its output and samples} -body {
-    set deck [model::read_deck /root header netlist 1.8 21 anode {0 0.3}]
+test read-deck-lines {each line measures its output and samples, lit by a photocurrent} -body {
+    set deck [model::read_deck /root header netlist 1.8 21 {0 1e-9}]
     list [regexp -all {meas tran outp_} $deck] [regexp -all {echo "line } $deck] \
-        [regexp {vanode anode_source 0 pwl\(0 0 } $deck]
-} -result {2 2 1}
+        [regexp {iphoto 0 anode pwl\(0 0 } $deck] [regexp {ranode|vanode} $deck]
+} -result {2 2 1 0}
 
 cleanupTests

@@ -57,8 +57,12 @@ foreach name $names {
     lappend measures "echo \"$name = \$&$name\""
 }
 # A 50 ns maximum step, just above the 48 ns between clock edges, saves about six time points a
-# quiet tick against the default 10 ns, and left the short build's figures within 0.014 mV.
-set deck [string map [list "tran 2n $stop" "tran 10n $stop 0 50n"] $deck]
+# quiet tick against the column deck's 10 ns, and left the short build's figures within 0.014 mV.
+if {![string match "*\ntran 2n $stop 0 10n\n*" $deck]} {
+    puts stderr "full_exposure: the column deck no longer has the transient line this bench changes"
+    exit 1
+}
+set deck [string map [list "tran 2n $stop 0 10n" "tran 10n $stop 0 50n"] $deck]
 set saved "save v(outp) v(outn) v(done) v(anode) v(xdut.xreadout.xp) v(xdut.xreadout.xn)"
 set deck [regsub {save [^\n]*} $deck $saved]
 regexp {wrdata [^\n]*} $deck written

@@ -5,7 +5,7 @@
 * of the reset state, in which the switched-capacitor CMFB brings the output common mode from the
 * operating point to its level. Read n is the one taken in line n, exposed from line n-1 on, so read 0
 * is never used.
-.param tick=100n first_edge=50n lead=40 exposure=30 line_ticks={exposure+19}
+.param tick=100n first_edge=50n lead=20 exposure=30 line_ticks={exposure+19}
 .param line={line_ticks*tick}
 .param output_delay=0.4n edge=0.2n
 .param origin={first_edge+lead*tick+output_delay}

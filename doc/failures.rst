@@ -240,19 +240,21 @@ Each trim run took about 75 s, and its DC transfer about 40 s of it: 40 operatin
 
 The reset phase then still swept all 32 codes to print three of them. It now takes codes 16, 0 and 31 as three operating points (``alter`` of the code source, then ``op``), and the whole deck took 15.3 s where it had taken 27.7 s, with every printed figure the same to its last digit (one sample at tt, run alone). An operating point for each of the 32 codes of the transfer was slower than the sweep (26.8 s for the deck against 21.5 s), so the transfer stays a sweep.
 
-The comparator's threshold search, 16 transients of 0.3 us, took 14 to 16 s a sample at a maximum step of 0.1 ns. At 0.25 ns it took 5 to 8 s and gave the same thresholds in both polarities on ten samples at tt, ss_cold and ff_hot. At 0.5 ns one threshold moved by one step of the bisection (0.125 mV), so the search runs at 0.25 ns.
+The comparator's threshold search, 16 transients of 0.3 us, took 14 to 16 s a sample at a maximum step of 0.1 ns. At 0.25 ns it took 5 to 8 s and gave the same thresholds in both polarities on ten samples at tt, ss_cold and ff_hot, where 0.5 ns moved one threshold by one step of the bisection (0.125 mV), so the search runs at 0.25 ns. In the CI run of commit 5b4cd65 comparator_offset and residual_offset at tt, ss_cold and ss_hot equal those of the CI run of commit 507f08b to the printed digit. At ff_hot the 30 samples' searches were run again at 0.1 ns, and 5 of the 60 thresholds came out one step apart, three larger and two smaller in magnitude. comparator_offset there moved from 0.983 to 0.986 mV and residual_offset from 1.623 to 1.721 mV, and since the residual moves only through the kept codes, at least one sample kept another code. The search's resolution, not the step, bounds these thresholds, and the comparator's own noise at a strobe (0.22 mV rms at ff_hot) is larger than the step.
 
 Read-cycle decks on the specified sensor
 ----------------------------------------
 
 The gain and settling benches ran the whole column with the logic in d_cosim through a calibration, and drove the anode with a voltage through 10 MOhm. They are now plain decks (benches/gain.sp and benches/settling.sp) around one include, benches/read_cycle.spice, which feeds the phase driver the logic's read-cycle outputs through kit buffers and drives the anode with a photocurrent beside the kit diode. The first runs at tt failed in four ways.
 
-- The first read after start came from a line whose plates had been sampled with the row deselected, as in the logic's reset state, so C1 brought about 1.3 V to the column at the next RD1 and kicked the dark anode by 79 mV. That read sat 1.2 mV from the next dark read. The row is now selected from the start, the reset state lasts 40 ticks so that the CMFB brings the output common mode from the operating point (0.08 V) to its level, and the first two dark reads agree within 0.01 mV.
+- The first read after start came from a line whose plates had been sampled with the row deselected, as in the logic's reset state, so C1 brought about 1.3 V to the column at the next RD1 and kicked the dark anode by 79 mV. That read sat 1.2 mV from the next dark read. The row is now selected from the start, the reset state lasts 20 ticks so that the CMFB brings the output common mode from the operating point (0.08 V) to its level, and the first two dark reads agree within 0.01 mV.
 - With a fixed 20 fF and the whole exposure, each level came out at 64% of its aim, because the slow zero release opens the switch about 1 us after zero falls, the diode's capacitance rises from 20.1 fF at 0 V to 28.6 fF at 0.45 V, and the exposed pixel adds 3.8 fF (AC runs at tt). The deck now takes the replica diode's capacitance at each level from an AC run in the same deck.
 - With a steady light that charged the anode through the exposure, the anode still rose by 25 to 200 mV/us at the end of RD1, and the column's lag gave step gains from 0.748 to 1.016 at tt, where the old static bench gave 0.824 to 0.945. The light is now the diode's own current at the level, which holds the anode still as after a full exposure, and a flash after the zero release brings the anode to the level first. At the cold corners the steady light alone would take seconds.
 - With the light changed at the flash, the released anode charged for 0.4 us with the bright line's light before the next line's darker light began, and a dark line after a bright one read 48 to 59 mV from a steady dark line at tt, ss_hot and ff_hot. Light that falls now changes at position 30, while zero shorts the anode, and light that rises changes with the flash. With the light changed at position 30 in both directions, the brighter light charged the anode ahead of the flash by up to 13 mV at tt, and the anode then fell by up to 24 mV through RD1 at levels 0.35 to 0.45 V.
 
 The model bench also took its amplifier table from three read lines with the anode driven through 1 MOhm from 0, 0.35 and 0.7 V. They are now lit in the dark, at 20 nA and at 4.4 uA, which hold the anode at 0.510 V and 0.700 V at tt, and the whole column deck lost its resistor drive. model_agreement moved from 1.522 to 1.555 mV and the smallest step of monotonic from 3.739 to 3.735 mV (model bench at tt by ``signoff sim``).
+
+A reset state of 20 ticks in place of 40 left the first dark read 0.005 mV from the second and moved the settling deck's errors by 0.02 mV or less at tt.
 
 A maximum step of 10 ns in place of 2 ns took the settling deck at tt from 11.0 to 8.5 minutes on the same loaded machine, and moved its errors by 0.01 mV and its settling times by 4 ns or less, so both decks use it.
 

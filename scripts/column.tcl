@@ -81,8 +81,10 @@ proc column::deck {root header netlist logic vdd stop vectors} {
     lappend lines "cloadn outn 0 0.5p"
     lappend lines "xdut anode col clk ibias rst_n outp outn trim4 trim3 trim2 trim1 trim0 done vdd 0 satcol"
 
+    # A 10 ns maximum step took the startup run at tt from 5.2 to 4.3 minutes against 2 ns (both on
+    # a busy machine), and moved its dark read and read gap by 0.006 mV.
     lappend lines "" ".options method=gear klu"
-    lappend lines ".control" "save [join $vectors { }]" "tran 2n $stop"
+    lappend lines ".control" "save [join $vectors { }]" "tran 2n $stop 0 10n"
     lappend lines "wrdata column.txt [join $vectors { }]" ".endc" ".end"
     return [join $lines \n]
 }

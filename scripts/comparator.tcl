@@ -225,8 +225,8 @@ proc comparator::offset {folder header netlist vdd} {
 # output difference V(outp) - V(outn) in mV at which the decision flips, straight and then crossed,
 # each to within 0.13 mV. With the comparator's own offset alone the two are equal and opposite,
 # and half their sum is the part that the mean of the two search codes does not cancel.
-# A 0.25 ns maximum step halves the search's time against 0.1 ns, and gave the same thresholds on
-# ten samples at tt, ss_cold and ff_hot, both polarities, at the search's 0.125 mV resolution.
+# A 0.25 ns maximum step halves the search's time against 0.1 ns. At ff_hot 5 of 60 thresholds
+# came out one step (0.125 mV) apart between the two, in either direction.
 proc comparator::offset_search {folder header netlist vdd} {
     set half [expr {$vdd / 2.0}]
     set inputs "Vp outp_src 0 dc {$half + vdiff/2}\nVn outn_src 0 dc {$half - vdiff/2}"

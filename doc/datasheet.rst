@@ -45,43 +45,43 @@ The logic runs lines of ``EXPOSURE + 19`` ticks, 10,019 ticks (1.0019 ms) by def
 Results
 -------
 
-Every row of the specification and the project's own rows, worst at each corner, from the CI run of commit 507f08b (``.ci/run`` in a fresh clone with an empty HOME). The trim bench now takes its transfer from DC sweeps, which moved its figures by up to 0.05 mV in a sample, residual_offset by 0.007 mV or less and pretrim_in_range by 0.021 mV (doc/failures.rst). Every figure of the other benches equals that of the CI run of commit ae8a943. A sampled row shows its statistic over 30 or 3 mismatch samples, and any other row its worst sample. The table is written by ``tclsh scripts/datasheet.tcl build/signoff/satcol/spec/values.csv signoff/satcol.limits.toml signoff/satcol.toml`` from that run's values.
+Every row of the specification and the project's own rows, worst at each corner, from the CI run of commit 3a8d7e7 (``.ci/run`` in a fresh clone with an empty HOME). A sampled row shows its statistic over 30 or 3 mismatch samples, and any other row its worst sample. The table is written by ``tclsh scripts/datasheet.tcl build/signoff/satcol/spec/values.csv signoff/satcol.limits.toml signoff/satcol.toml`` from that run's values.
 
-====================  ===============  ====  ================  ================  ================  ================  ==========
-Row                   Limit            Unit  tt                ss_cold           ss_hot            ff_hot            Netlist
-====================  ===============  ====  ================  ================  ================  ================  ==========
-gain                  >= 0.75, <= 1.0  V/V   0.8242 to 0.9452  0.8232 to 0.9496  0.8013 to 0.8934  0.8131 to 0.8987  schematic
-dark_noise            <= 0.8           mV    0.5547            0.4793            0.5789            0.6354            schematic
-settling              <= 4             us    --                --                --                --                --
-supply_current        <= 60            uA    --                --                --                --                --
-comparator_noise      <= 0.5           mV    0.1767            0.1362            0.2031            0.2213            schematic
-dm_stability          >= 60            deg   86.54             86.77             87.02             85.99             schematic
-cm_stability          >= 45            deg   88.26             88.4              88.33             88.19             schematic
-residual_offset       <= 2.5           mV    1.57              1.626             1.427             1.623             schematic
-pretrim_in_range      >= 0             mV    8.54              8.416             5.039             8.71              schematic
-pretrim_offset        reported         mV    3.258             4.161             3.429             3.198             schematic
-trim_lsb              reported         mV    1.101             1.223             0.8972            1.107             schematic
-calibration_time      <= 40            us    19.25             19.25             19.25             19.25             schematic
-calibration_accuracy  <= 1.5           mV    0.5865            0.8057            0.5803            0.9674            schematic
-function_tt           <= 2.5           mV    0.4597            --                --                --                schematic
-function              <= 2.5           mV    1.033             1.428             0.7965            0.5457            schematic
-model_agreement       <= 4             mV    1.522             --                --                --                schematic
-monotonic             >= 0             mV    3.739             --                --                --                schematic
-logic_bench           <= 0             --    0                 --                --                --                configured
-logic_reset           <= 0             --    0                 --                --                --                configured
-route                 <= 0             --    0                 --                --                --                configured
-setup_slack           >= 0             ns    45.13             --                --                --                configured
-hold_slack            >= 0             ns    0.1033            --                --                --                configured
-comparator_offset     <= 1.5           mV    0.9655            0.9557            0.983             0.9832            schematic
-read_gap              <= 1.0           mV    0.5074            0.4178            0.3685            0.9066            schematic
-cmfb_ph2_width        >= 40            ns    49.85             49.7              49.68             49.87             schematic
-cmfb_gap_rise         >= 0.1           ns    0.291             0.4798            0.419             0.235             schematic
-cmfb_gap_fall         >= 0.1           ns    0.2936            0.4779            0.4208            0.2334            schematic
-====================  ===============  ====  ================  ================  ================  ================  ==========
+====================  ===============  ====  ===============  ================  ================  ================  ==========
+Row                   Limit            Unit  tt               ss_cold           ss_hot            ff_hot            Netlist
+====================  ===============  ====  ===============  ================  ================  ================  ==========
+gain                  >= 0.75, <= 1.0  V/V   0.8235 to 0.951  0.8226 to 0.9496  0.8011 to 0.9537  0.8145 to 0.9502  schematic
+dark_noise            <= 0.8           mV    0.5547           0.4793            0.5789            0.6354            schematic
+settling              <= 4             us    --               --                --                --                --
+supply_current        <= 60            uA    --               --                --                --                --
+comparator_noise      <= 0.5           mV    0.1767           0.1362            0.2031            0.2213            schematic
+dm_stability          >= 60            deg   86.54            86.77             87.02             85.99             schematic
+cm_stability          >= 45            deg   88.26            88.4              88.33             88.19             schematic
+residual_offset       <= 2.5           mV    1.57             1.626             1.427             1.721             schematic
+pretrim_in_range      >= 0             mV    8.54             8.416             5.039             8.71              schematic
+pretrim_offset        reported         mV    3.258            4.161             3.429             3.198             schematic
+trim_lsb              reported         mV    1.101            1.223             0.8972            1.107             schematic
+calibration_time      <= 40            us    19.25            19.25             19.25             19.25             schematic
+calibration_accuracy  <= 1.5           mV    0.583            0.7953            0.582             0.9616            schematic
+function_tt           <= 2.5           mV    0.454            --                --                --                schematic
+function              <= 2.5           mV    1.04             1.419             0.786             0.5425            schematic
+model_agreement       <= 4             mV    1.555            --                --                --                schematic
+monotonic             >= 0             mV    3.735            --                --                --                schematic
+logic_bench           <= 0             --    0                --                --                --                configured
+logic_reset           <= 0             --    0                --                --                --                configured
+route                 <= 0             --    0                --                --                --                configured
+setup_slack           >= 0             ns    45.17            --                --                --                configured
+hold_slack            >= 0             ns    0.1752           --                --                --                configured
+comparator_offset     <= 1.5           mV    0.9655           0.9557            0.983             0.9859            schematic
+read_gap              <= 1.0           mV    0.5136           0.4137            0.3798            0.9073            schematic
+cmfb_ph2_width        >= 40            ns    49.85            49.7              49.68             49.87             schematic
+cmfb_gap_rise         >= 0.1           ns    0.291            0.4798            0.419             0.235             schematic
+cmfb_gap_fall         >= 0.1           ns    0.2936           0.4779            0.4208            0.2334            schematic
+====================  ===============  ====  ===============  ================  ================  ================  ==========
 
 The last column gives the netlist in sign-off's terms. "schematic" means every block as its schematic except the OTA and trim DAC, which are simulated as their extracted layouts, and "configured" marks the benches that simulate no transistor netlist of their own corner (logic, flow). model_agreement, monotonic and the search of residual_offset run on the real-number model, and every other figure comes from transistors. Rows with one figure are held at tt alone by the specification.
 
-Two rows are open, and sign-off keeps no figure of either. The settling bench settled in 3.40 us at tt, 3.42 us at ss_hot and 3.39 us at ff_hot in the same run, but at ss_cold a bright line after a dark one holds 0.56 mV from the steady bright line and never settles to 0.5 mV (three attempts in doc/failures.rst). supply_current has no figure in CI, because the CI bench runs the logic in d_cosim, and the analog alone draws 50.6 uA at tt. The routed logic in kit cells beside the analog (``make supply-routed``, chgtol 1e-15) gives the figures below, with done on its tick 192. It is met, but a run takes about two hours of one core, so CI cannot hold the row and it stays open.
+Two rows are open, and sign-off keeps no figure of either. In the same run the settling deck settled in 3.41 us at tt, 3.40 us at ss_cold and 3.48 us at ss_hot, but at ff_hot a 10 pA line after a bright one ends 0.77 mV from the steady 10 pA line and never settles to 0.5 mV, and a bright line after a dark one takes 4.66 us. The column's step at RD1 from the previous line's level reaches the nearly floating anode (review case D1), and a bottom-plate level fixed before RD1 is the next release's fix. supply_current has no figure in CI, because the CI bench runs the logic in d_cosim, and the analog alone draws 50.6 uA at tt. The routed logic in kit cells beside the analog (``make supply-routed``, chgtol 1e-15) gives the figures below, with done on its tick 192. It is met, but a run takes about two hours of one core, so CI cannot hold the row and it stays open.
 
 ==========================================  ==============  ===========
 Window at tt                                Whole IP (uA)   Logic (uA)
@@ -94,24 +94,52 @@ whole line, 10,019 ticks                    56.439          6.675
 
 A transistor run cannot reach the end of a 10,019-tick line, so the line is put together from two windows, weighted by their ticks: the calibration's dark read, which switches the same nets as a line's 35-tick read cycle, and the first 20 ticks after done for the rest of the line. The read cycle's zero edges and top rise and the counter's upper bits are in neither window. idd_ua is the larger of the line and calibration, 56.439 uA. The logic draws more than the 5 uA of its budget, and the analog 49.8 uA. The figures come from one run of ``make supply-routed`` on commit c26ed4f's bench (the analog blocks on their schematics with the OTA and trim DAC extracted, the logic as the routed netlist of the flow in kit cells), which took 116 minutes of one core.
 
+Read cycles on the photodiode
+-----------------------------
+
+The gain and settling rows come from plain read-cycle decks around one include (benches/read_cycle.spice). It feeds the phase driver the logic's read-cycle outputs through kit buffers, with the kept code at 15, so all five DAC bits move at positions 1 and 30, and the anode is lit by a photocurrent beside the kit diode. At each level the steady light is the diode's own current there, from a DC sweep of a replica diode in the same run, so the anode stands still through RD1 as after a full exposure. A flash from position 46 of the line before, after the slow zero release, to position 1 brings the anode there first, because at the cold corners the steady light alone would take seconds. The gain deck reads ten levels, 0 to 0.45 V in 50 mV steps, and prints the anode at each.
+
+==============================  ==============  ==============  ==============  ==============
+Gain deck                       tt              ss_cold         ss_hot          ff_hot
+==============================  ==============  ==============  ==============  ==============
+anode at RD1, level 0 (mV)      -0.072          0.284           -0.166          -0.741
+anode at RD1, level 9 (V)       0.4505          0.4574          0.4501          0.4501
+steady light, level 9           3.66 nA         1.15 pA         3.66 uA         3.66 uA
+flash, level 9                  25.49 nA        27.39 nA        none            none
+==============================  ==============  ==============  ==============  ==============
+
+The settling deck reads dark, bright (0.45 V), mid (0.225 V) and 10 pA lines, where the anode is nearly floating, and times each change against a line read after the same light. Each entry is the time from the previous hold's end to the last entry into the 0.5 mV band, and the error at the end of the hold.
+
+==============================  ==============  ==============  ==============  ==============
+Change (us / mV)                tt              ss_cold         ss_hot          ff_hot
+==============================  ==============  ==============  ==============  ==============
+bright after dark               3.40 / 0.29     3.40 / 0.14     3.48 / 0.09     4.66 / 0.00
+dark after bright               3.05 / 0.05     3.12 / 0.04     3.04 / 0.34     3.12 / 0.10
+mid after dark                  3.39 / 0.12     3.36 / 0.02     3.43 / 0.03     3.40 / 0.03
+bright after mid                3.41 / 0.05     3.40 / 0.07     3.48 / 0.03     3.45 / 0.11
+10 pA after bright              3.15 / 0.06     3.16 / 0.13     3.13 / 0.34     never / 0.77
+==============================  ==============  ==============  ==============  ==============
+
+Both tables come from the CI run of commit 3a8d7e7 (every block on its schematic with the OTA and trim DAC extracted).
+
 Response
 --------
 
 The response is the differential output against photocurrent after a 1 ms exposure. It is linear in the anode voltage at low light and logarithmic once the anode nears its open-circuit voltage, about 77 mV a decade at tt from 100 pA up.
 
-The real-number model (model/) takes every parameter from block simulations at the corner of the run. A DC sweep of the kit diode gives I_s and n over 10 pA to 100 nA, an AC sweep of the biased pixel gives the anode capacitance from 0 to 0.8 V, a DC sweep of the pixel with its column source gives the follower, and three short read lines with the anode driven give the transfer from column difference to output. The transistor side is one run of five read lines, each after a full 1 ms exposure, with the phase driver's inputs following the logic's read cycle and the trim DAC at code 16.
+The real-number model (model/) takes every parameter from block simulations at the corner of the run. A DC sweep of the kit diode gives I_s and n over 10 pA to 100 nA, an AC sweep of the biased pixel gives the anode capacitance from 0 to 0.8 V, a DC sweep of the pixel with its column source gives the follower, and three short read lines, dark and lit at 20 nA and 4.4 uA (about 0.51 V and 0.70 V of anode), give the transfer from column difference to output. The transistor side is one run of five read lines, each after a full 1 ms exposure, with the phase driver's inputs following the logic's read cycle and the trim DAC at code 16.
 
 =============  ==========  ================  ===============
 Photocurrent   Model (mV)  Transistors (mV)  Difference (mV)
 =============  ==========  ================  ===============
-10 pA          209.551     208.029           1.522
-100 pA         284.965     284.966           -0.001
-1 nA           361.330     362.378           -1.048
-10 nA          438.560     438.529           0.031
-100 nA         516.306     516.081           0.225
+10 pA          209.279     208.029           1.250
+100 pA         284.596     284.966           -0.370
+1 nA           360.823     362.378           -1.555
+10 nA          437.892     438.529           -0.637
+100 nA         515.790     516.081           -0.291
 =============  ==========  ================  ===============
 
-The model agrees with the transistors within 1.52 mV at tt (limit 4 mV). From 1 pA to 1 uA, at 20 points a decade, the model's response rises by at least 3.74 mV a step, so it is monotonic (stretch row). Both figures come from the model bench in the CI run of commit 507f08b (the same as in that of commit 9f39541), with the OTA and trim DAC extracted and every other block on its schematic.
+The model agrees with the transistors within 1.56 mV at tt (limit 4 mV). From 1 pA to 1 uA, at 20 points a decade, the model's response rises by at least 3.73 mV a step, so it is monotonic (stretch row). Both figures come from the model bench in the CI run of commit 3a8d7e7, with the OTA and trim DAC extracted and every other block on its schematic. Its amplifier lines were driven through 1 MOhm until that release, when the agreement was 1.52 mV.
 
 .. image:: response.png
 
@@ -123,21 +151,21 @@ The trim DAC moves the output by about 1 mV a code (trim_lsb), and its 32 codes 
 =======================================  =======  =======  =======  =======
 Figure over 30 samples                   tt       ss_cold  ss_hot   ff_hot
 =======================================  =======  =======  =======  =======
-residual_offset, mean + 3 sigma (mV)     1.570    1.626    1.427    1.623
+residual_offset, mean + 3 sigma (mV)     1.570    1.626    1.427    1.721
 largest residual of a sample (mV)        1.420    1.396    1.255    1.728
-calibrations two codes from the best     0.75%    0.21%    3.12%    1.90%
-calibrations above 2.5 mV                0.003%   0.007%   0%       0.023%
+calibrations two codes from the best     0.74%    0.21%    3.12%    1.92%
+calibrations above 2.5 mV                0.003%   0.007%   0%       0.020%
 worst of 30,000 calibrations (mV)        2.554    2.688    2.412    2.832
 trim_lsb, mean (mV)                      1.101    1.223    0.897    1.107
 pretrim_offset, sigma (mV)               3.26     4.16     3.43     3.20
 pretrim_in_range, least margin (mV)      8.54     8.42     5.04     8.71
-comparator_offset, sigma (mV)            0.966    0.956    0.983    0.983
+comparator_offset, sigma (mV)            0.966    0.956    0.983    0.986
 comparator noise at a strobe (mV rms)    0.177    0.136    0.203    0.221
 OTA output noise at a strobe (mV rms)    0.255    0.205    0.268    0.316
 calibration read, sampled (mV rms)       0.420    0.365    0.454    0.477
 =======================================  =======  =======  =======  =======
 
-Each sample's residual is that of its own first calibration on the model, and the rates count all 1000 calibrations of each of the 30 samples. The figures come from the trim bench in the CI run of commit 507f08b (transistor DC transfer with the OTA and trim DAC extracted, search on the model). The two-code misses come mostly from the sampled noise of the calibration read, which the search cancels as if it were offset, and at ss_hot from the small LSB (0.9 mV).
+Each sample's residual is that of its own first calibration on the model, and the rates count all 1000 calibrations of each of the 30 samples. The rows and the noise figures come from the trim bench in the CI run of commit 3a8d7e7 (transistor DC transfer with the OTA and trim DAC extracted, search on the model), and the rates from ``make miss-rates`` on the same commit, whose first calibrations give the same residuals. The two-code misses come mostly from the sampled noise of the calibration read, which the search cancels as if it were offset, and at ss_hot from the small LSB (0.9 mV). At ff_hot residual_offset is 0.098 mV higher than with the threshold search's earlier 0.1 ns step, because five of the 60 thresholds there came out one bisection step (0.125 mV) apart (doc/failures.rst).
 
 The trim bench's DC-equivalent network stands in for the amplify phase. Against three transistor read lines at tt (a diagnostic run of the model bench) it gave a closed-loop gain of 0.9918 where the reads gave 0.9994, because its resistors load the OTA's outputs, and an offset at code 16 of -0.58 mV where the reads gave -0.78 mV, because it has no switch charge. The 0.2 mV is nearly the same at every code, so residual_offset, judged on the network's transfer, can differ from a real read by about that much.
 

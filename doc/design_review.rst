@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan. They worked concrete cases through it by hand and reported only faults that they could show. A second review of the plan, also by reading alone, followed the first circuits, and its cases are S1 to S5. A third review read the first whole circuit, with one case (C1) measured on the startup waveforms of a whole CI run, and its cases are C1 to C5. Every case was then run on the shortest simulation that shows it. The plan was fixed as the Fix column says, and no limit was eased.
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan. They worked concrete cases through it by hand and reported only faults that they could show. A second review of the plan, also by reading alone, followed the first circuits, and its cases are S1 to S5. A third review read the first whole circuit, with one case (C1) measured on the startup waveforms of a whole CI run, and its cases are C1 to C5. A fourth review read the built design with its model, logic and drawn core, and its cases are D1 to D5. Every case was then run on the shortest simulation that shows it. The plan was fixed as the Fix column says, and no limit was eased.
 
 First review
 ------------
@@ -130,7 +130,7 @@ Review of the first whole circuit
      - Transient simulation is noiseless and the search on the DC transfer drew no noise. About 0.3 mV rms at each strobe flips the last decision of a pass in about 20% of searches, so about 3% of columns were expected to end two codes from the best.
      - major
      - The real-number model draws the comparator's and the OTA's noise at every strobe and the sampled noise of the calibration read once per calibration, from the sample's seed, and residual_offset takes the RTL's kept code on it. The calibration read holds zero through both samples, so its sampled term has the four hold and feedback kT/C terms, and the column and V_CMI noise with the real zeroing switch closed, but no photodiode kT/C. Repeating the last strobes was not added, because the sampled read makes most of the tail. In trim bench runs made during this work on 15 ff_hot samples with 1000 calibrations each (the photodiode term then still in), 0.17% of calibrations ended above 2.5 mV, 0.06% with the strobe noise removed and none with the sampled term removed. A second dark read for the crossed pass would halve the sampled term's power in the kept code, and is not built.
-     - trim bench at every corner (1000 model calibrations a sample), printing two_code_miss_percent and over_limit_percent beside residual_mv. In the CI run of commit 9f39541, 0.20% (ss_cold) to 3.10% (ss_hot) of the calibrations ended two codes from the best, 0 to 0.027% (ff_hot) above 2.5 mV, and residual_offset was 1.434 to 1.629 mV
+     - trim bench at every corner, one model calibration a sample in CI, and ``make miss-rates`` with 1000 a sample, printing two_code_miss_percent and over_limit_percent beside residual_mv. In ``make miss-rates`` on commit 3a8d7e7, 0.21% (ss_cold) to 3.12% (ss_hot) of the calibrations ended two codes from the best and 0 to 0.020% (ff_hot) above 2.5 mV. In the CI run of commit 9f39541, 0.20% (ss_cold) to 3.10% (ss_hot) of the calibrations ended two codes from the best, 0 to 0.027% (ff_hot) above 2.5 mV, and residual_offset was 1.434 to 1.629 mV
    * - C4
      - rst gated the CMFB clock with a plain gate, so rst falling 1.5 ns after a clock edge could leave a short ph2 pulse as the output short opens.
      - minor
@@ -160,7 +160,7 @@ A fourth review read the design with its model, logic and drawn core, and checke
      - Every whole-column bench drove the anode with a voltage through 10 MOhm, a restoring conductance of 100 nS, where the specified sensor has I_ph/(n V_T), about 55 nS at 2 nA at tt and far less when cold. When RD1 connects C1 from the previous line's share level, the column steps and the step reaches the anode through the follower's gate. At tt with 2.09 nA the column at the end of RD1 differs by 0.71 mV between a dark and a bright previous line, against 0.11 mV with the 10 MOhm drive.
      - blocker
      - Bench side: gain and settling are plain decks that drive the anode with a photocurrent beside the kit diode, the model bench's amplifier lines are lit by photocurrents too, and no bench drives the anode through a resistor. Circuit side (next release): both bottom plates go to one fixed level before RD1, in every read and in calibration, and the V_CMI string returns to the current that its remaining job needs.
-     - settling deck at every corner, with dark, mid, bright and 10 pA lines, bright after dark and dark after bright (SETTLING_RUN)
+     - settling deck at every corner, with dark, mid, bright and 10 pA lines, bright after dark and dark after bright in the CI run of commit 3a8d7e7. tt, ss_cold and ss_hot settle in 3.48 us or less. At ff_hot a 10 pA line after a bright one ends 0.77 mV from the steady line and a bright line after a dark one takes 4.66 us, so the row stays open until the circuit fix
    * - D2
      - zero and zero_b come from two separately starved ramps in the phase driver. At ff_hot zero_b crosses mid-supply 0.14 to 0.17 us before zero, and the dark anode moves -0.65 to -0.84 mV. Calibration holds zero, so residual_offset never sees this term.
      - major
@@ -175,12 +175,12 @@ A fourth review read the design with its model, logic and drawn core, and checke
      - Through 10 MOhm from 0.45 V the kit diode held the anode at 0.224 V at ss_hot and ff_hot, so the gain row was measured only up to 0.22 V there.
      - minor
      - The gain deck takes the diode's own current at each level from a DC sweep of a replica in the same run, and a flash charges the anode to the level first. It prints the anode at each level.
-     - gain deck at every corner (GAIN_RUN)
+     - gain deck at every corner in the CI run of commit 3a8d7e7. The top level puts the anode at 0.450 to 0.457 V at every corner, with 3.66 uA of steady light at ss_hot and ff_hot, and the step gains are 0.801 to 0.954
    * - D5
      - The flow timed hold at ff_100C_1v95, but ff_n40C_1v95 has the faster register and the logic runs at -40 C. Hold slack was 0.103 ns.
      - minor
      - The routed block was timed at every kit Liberty inside the range. The fast corner is now ff_n40C_1v95 (least hold slack) and the slow one stays ss_n40C_1v60 (least setup slack), as flow/config.mk says.
-     - flow bench (FLOW_RUN)
+     - flow bench in the CI run of commit 3a8d7e7, with 0.175 ns of hold slack and 45.17 ns of setup slack
 
 Residual budget at ss_cold
 ^^^^^^^^^^^^^^^^^^^^^^^^^^

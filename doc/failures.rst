@@ -151,7 +151,7 @@ Residue of the output short stored at the kept code
 
 The dark read after calibration at ss_cold sample 1 was 2.16 mV while the offset that calibration settled on was 1.14 mV. While rst and top are high the OTA's differential output current, which the trim code sets, flows through the output short, and the voltage across it is stored on C_F when top opens. Calibration stored it at code 16, and every read at the kept code, 0.45 mV apart per code at ss_cold. The DAC now sits at code 16 whenever the short is closed, in reads as in calibration. On the same sample the dark read is 1.36 mV against 1.14 mV, and over 8 samples at ss_cold with kept codes 9 to 18 the read is 0.14 to 0.58 mV from the calibrated offset with no trend in the code (startup bench, schematic OTA and DAC).
 
-On the plain settling deck with the specified photocurrent and no 10 MOhm drive, ss_cold settles in 3.40 us and tt and ss_hot in 3.41 and 3.48 us, but ff_hot fails. There a dark line and a 10 pA line after a bright one end 0.70 and 0.84 mV from the steady line, with the dark anode 0.52 mV lower at the end of RD1 than in a steady dark line, and a bright line after a dark one takes 4.86 us to come within 0.5 mV (settling deck by ``signoff sim`` at the four corners). This is review case D1 with the anode's own conductance in place of the bench's 100 nS, and its fix is a bottom-plate level fixed before RD1, which the next release builds.
+On the plain settling deck with the specified photocurrent and no 10 MOhm drive, ss_cold settles in 3.40 us and tt and ss_hot in 3.41 and 3.48 us, but ff_hot fails. There a 10 pA line after a bright one ends 0.77 mV from the steady 10 pA line, and a bright line after a dark one takes 4.66 us to come within 0.5 mV (CI run of commit 3a8d7e7). In the runs before it, with a 40-tick reset state, a dark line after a bright one also ended 0.70 mV off at ff_hot, with the dark anode 0.52 mV lower at the end of RD1 than in a steady dark line. This is review case D1 with the anode's own conductance in place of the bench's 100 nS, and its fix is a bottom-plate level fixed before RD1, which the next release builds.
 
 Gain bench past its time limit
 ------------------------------
@@ -210,7 +210,7 @@ The first short check of the full-exposure bench (30-tick exposure, ff_hot) stop
 Simulator options against CI time
 ---------------------------------
 
-The whole-column benches take about 200 time points a tick at tt, about 70 at each clock edge while the phase driver's kit cells switch and the rest at the 2 ns step that ``tran 2n`` allows. Two options that cut the run time changed the figures. On the first 4 us of the startup deck, ``bypass=1`` took 72 s against 101 s, and ``chgtol=1e-13`` with it took 28 s, but over the whole startup bench at tt (schematic with the OTA and trim DAC extracted, logic in d_cosim) they moved the calibrated dark read from 0.46 mV to -0.52 mV and 1.20 mV, and the read gap from 0.07 mV to 0.60 mV and 1.05 mV. A run with reltol 5e-4 and chgtol 3e-15 gave the same figures as the default options within 0.0003 mV, so the default options stay and the shorter runs were not taken. The full-exposure runs, about 10,240 ticks each, take about 50 points a quiet tick, where the phase driver's outputs stay still, and 443,000 to 516,000 points in all (full-exposure section).
+The whole-column benches take about 200 time points a tick at tt, about 70 at each clock edge while the phase driver's kit cells switch and the rest at the 2 ns step that ``tran 2n`` allows. Two options that cut the run time changed the figures. On the first 4 us of the startup deck, ``bypass=1`` took 72 s against 101 s, and ``chgtol=1e-13`` with it took 28 s, but over the whole startup bench at tt (schematic with the OTA and trim DAC extracted, logic in d_cosim) they moved the calibrated dark read from 0.46 mV to -0.52 mV and 1.20 mV, and the read gap from 0.07 mV to 0.60 mV and 1.05 mV. A run with reltol 5e-4 and chgtol 3e-15 gave the same figures as the default options within 0.0003 mV, so the default options stay and the shorter runs were not taken. The full-exposure runs, about 10,240 ticks each, take about 50 points a quiet tick, where the phase driver's outputs stay still, and 443,000 to 516,000 points in all (full-exposure section). The column deck and the read-cycle decks now run at a 10 ns maximum step, which moved the startup run's dark read and read gap at tt by 0.006 mV and the settling deck's figures by 0.02 mV or less (read-cycle section). A 50 ns maximum took 6% more off a startup run at tt and moved its held output by 0.003 mV, because there the clock and phase edges, not the maximum step, set most time points, so it was not taken.
 
 Routing the clock-gated logic
 -----------------------------

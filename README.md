@@ -19,24 +19,24 @@ The pixel's photodiode works open circuit, so its anode settles to the logarithm
 
 ## Results
 
-The datasheet (doc/datasheet.rst) gives the pins, operating conditions, timing, the results of every row by corner with the run that made them, the model against the transistors, the trim drift with temperature and the layouts. The short form, from `.ci/run` in a fresh clone of commit 507f08b with an empty HOME (52 minutes on 8 cores, with two routed-logic runs at low priority beside it):
+The datasheet (doc/datasheet.rst) gives the pins, operating conditions, timing, the results of every row by corner with the run that made them, the model against the transistors, the trim drift with temperature and the layouts. The short form, from `.ci/run` in a fresh clone of commit 3a8d7e7 with an empty HOME (30 minutes on 8 cores):
 
 | Row | Limit | Worst over the corners | From |
 |---|---|---|---|
-| gain, anode 0 to 0.45 V | 0.75 to 1.0 | 0.801 (ss_hot) | whole column |
+| gain, anode 0 to 0.45 V | 0.75 to 1.0 | 0.801 (ss_hot) | read-cycle deck, photocurrent |
 | dark_noise | at most 0.8 mV | 0.635 mV (ff_hot) | .noise and kT/C terms |
-| settling | at most 4 us | 3.42 us at tt, ss_hot, ff_hot; open at ss_cold | whole column |
+| settling | at most 4 us | 3.48 us at tt, ss_cold, ss_hot; open at ff_hot | read-cycle deck, photocurrent |
 | supply_current | at most 60 uA | open in CI; 56.4 uA at tt from one run of `make supply-routed` (bench of commit c26ed4f) | whole column, logic in kit cells |
-| residual_offset, mean + 3 sigma of 30 | at most 2.5 mV | 1.626 mV (ss_cold) | DC transfer, search on the model |
+| residual_offset, mean + 3 sigma of 30 | at most 2.5 mV | 1.721 mV (ff_hot) | DC transfer, search on the model |
 | calibration_time | at most 40 us | 19.25 us (every sample) | whole column with logic |
-| calibration_accuracy | at most 1.5 mV | 0.967 mV (ff_hot sample 2) | whole column with logic |
-| function, every corner | at most 2.5 mV | 1.428 mV (ss_cold sample 3) | whole column with logic |
-| model_agreement | at most 4 mV | 1.52 mV (tt) | model against a 1 ms transistor read |
+| calibration_accuracy | at most 1.5 mV | 0.962 mV (ff_hot sample 2) | whole column with logic |
+| function, every corner | at most 2.5 mV | 1.419 mV (ss_cold sample 3) | whole column with logic |
+| model_agreement | at most 4 mV | 1.56 mV (tt) | model against a 1 ms transistor read |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL around the model |
-| route, setup_slack, hold_slack | 0, at least 0 ns | 0 violations, setup 45.13 ns, hold 0.103 ns | OpenROAD flow |
+| route, setup_slack, hold_slack | 0, at least 0 ns | 0 violations, setup 45.17 ns, hold 0.175 ns | OpenROAD flow |
 | OTA gain, trim DAC DNL (drawn) | 46 dB, 0.05 LSB | 47.7 dB (ff_hot), 0.0009 LSB (ss_hot) | extracted layouts |
 
-Two rows are open in signoff/pending. At ss_cold a bright line after a dark one settles to 0.56 mV of the steady line and never to the 0.5 mV of the settling row (three attempts in doc/failures.rst). The supply row has no figure in CI, because the CI supply bench runs the logic in d_cosim, and the analog alone draws 50.6 uA at tt. With the routed logic in kit cells beside the analog (`make supply-routed`) the whole IP draws 56.4 uA over a line at tt, of which the logic draws 6.7 uA, against the 60 uA limit. That run needs a charge tolerance below the kit cells' node charge (chgtol 1e-15), because at the default tolerance the tick counter slipped even with no analog beside it, and it takes about two hours of one core, too long for CI.
+Two rows are open in signoff/pending. On the specified photocurrent, at ff_hot a 10 pA line after a bright one ends 0.77 mV from the steady line and never settles to the 0.5 mV of the settling row, and a bright line after a dark one takes 4.66 us. The column's step at RD1 from the previous line's level reaches the nearly floating anode (review case D1), and the next release fixes it in the circuit. The supply row has no figure in CI, because the CI supply bench runs the logic in d_cosim, and the analog alone draws 50.6 uA at tt. With the routed logic in kit cells beside the analog (`make supply-routed`) the whole IP draws 56.4 uA over a line at tt, of which the logic draws 6.7 uA, against the 60 uA limit. That run needs a charge tolerance below the kit cells' node charge (chgtol 1e-15), because at the default tolerance the tick counter slipped even with no analog beside it, and it takes about two hours of one core, too long for CI.
 
 The full 1 ms exposure (`make full-exposure` on commit 507f08b, one run a corner) ran to its end at tt, ss_cold and ff_hot: the calibration read held over a whole line droops by at most 0.005 mV, and at ff_hot a dark line read after the full exposure sits 0.14 mV from the calibration read (datasheet).
 
@@ -54,30 +54,30 @@ The OTA and the trim DAC are drawn in Magic by one short Tcl script each (layout
 
 ## Model, logic and flow
 
-The real-number model in model/ is SystemVerilog around the logic itself (rtl/satcol_ctrl.sv). It covers the photodiode law with the kit diode's saturation current, the anode's capacitance, the read chain, the trim transfer code by code with the reset-phase term, and the comparator's threshold in each crossbar polarity. It draws the comparator's and the OTA's noise at every strobe and the sampled noise of the calibration read once per calibration, from the sample's seed. Every parameter comes from block simulations that the same bench runs at the same corner. residual_offset's search runs on it, 1000 calibrations a sample.
+The real-number model in model/ is SystemVerilog around the logic itself (rtl/satcol_ctrl.sv). It covers the photodiode law with the kit diode's saturation current, the anode's capacitance, the read chain, the trim transfer code by code with the reset-phase term, and the comparator's threshold in each crossbar polarity. It draws the comparator's and the OTA's noise at every strobe and the sampled noise of the calibration read once per calibration, from the sample's seed. Every parameter comes from block simulations that the same bench runs at the same corner. residual_offset's search runs on it, one calibration a sample in CI, and `make miss-rates` runs 1000 a sample for the datasheet's miss rates.
 
-The logic bench runs the RTL around the model with its own reference checks, and a reset test counts unknown outputs after resets at power-up, in the search and in a read cycle. The flow bench runs the kit's stock OpenROAD flow on sky130hd (flow/), routed once and timed at the slow and fast Liberty corners with a 5% derate.
+The logic bench runs the RTL around the model with its own reference checks, and a reset test counts unknown outputs after resets at power-up, in the search and in a read cycle. The flow bench runs the kit's stock OpenROAD flow on sky130hd (flow/), routed once and timed at the slow and fast Liberty corners with a 5% derate. The fast corner is ff at 1.95 V and -40 C and the slow one ss at 1.60 V and -40 C, the kit files with the least hold and the least setup slack inside the specification's range (flow/config.mk).
 
 ## Run time
 
-CI aims at 30 minutes on 8 cores. The run above took 52 minutes (3143 s) and 281 CPU-minutes (user time of `.ci/run`): ota and trim_dac SIGNOFF PASS, satcol SIGNOFF OPEN on the two rows of signoff/pending, all five planted faults caught. Almost all of the time goes to the whole-column transients of signoff/satcol.toml, each with the logic in d_cosim and one thread a run. A time point of the whole column costs about 14 ms of one core, and the edges of every tick need about 180 accepted time points, so a tick of calibration or reading costs about 3 seconds (a 4 us window at tt, run alone). A larger maximum step (10 ns for 2 ns) saved 9% on a whole startup run and a relative tolerance of 2e-3 9% on the window, and the trapezoidal method saved nothing. Device bypass and a looser charge tolerance cut the window's time by 29% and 72% but moved the calibrated dark read at tt by 1 mV and 0.7 mV, where a tighter tolerance moved it by less than 0.001 mV, so none is used (doc/failures.rst).
+CI aims at 30 minutes on 8 cores. The run above took 30 minutes (1811 s) and 203 CPU-minutes of user time (`/usr/bin/time` of `.ci/run`, 206 with system time), with nothing else on the machine: ota and trim_dac SIGNOFF PASS, satcol SIGNOFF OPEN on the two rows of signoff/pending, all five planted faults caught, 255 tcltests passed. The run before it, on commit 5b4cd65, took 29 minutes and 193 CPU-minutes, although it still ran the column deck at a 2 ns maximum step and the read-cycle decks with a 40-tick reset state. Its 120 trim runs, the same code as in the final run, took 46 minutes against 52, so the machine's own speed moved the totals by about a tenth between the two runs. The CI run of commit 507f08b took 281 CPU-minutes on this machine, and the review's run of commit a60b306 took 385 on its own. Half of the latter is 192 CPU-minutes, which the final run exceeds by about 5%, so that aim is not met yet.
 
-The bench times below are the spans of each run folder in that run, with every core busy, so they are upper bounds on each run's CPU time.
+The bench times below are the spans of each run folder in the final run, with every core busy, so they are upper bounds on each run's CPU time.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| trim (DC transfer, thresholds, noise, 1000 model calibrations) | 120 | 1 minute | 99 minutes |
-| gain (calibration, then ten read cycles) | 4 | 24 minutes | 94 minutes |
-| startup (calibration, then one dark read) | 13 | 7 minutes | 86 minutes |
-| settling (calibration, then five read cycles) | 4 | 16 minutes | 63 minutes |
-| logic_phase | 4 | 3 minutes | 9 minutes |
-| supply (calibration and a read line) | 1 | 8 minutes | 8 minutes |
-| comparator | 4 | 2 minutes | 7 minutes |
-| model (block runs and five 1 ms read lines) | 1 | 5 minutes | 5 minutes |
-| flow (OpenROAD, two cores) | 1 | 4 minutes | 4 minutes |
-| planted faults (model at tt, logic_phase at four corners, logic) | 6 | | 3.3 minutes of wall time |
+| startup (calibration, then one dark read, logic in d_cosim) | 13 | 5.3 minutes | 60 minutes |
+| trim (DC transfer, thresholds, noise, one model calibration) | 120 | 0.6 minutes | 52 minutes |
+| gain (plain deck, ten read cycles) | 4 | 7.5 minutes | 26 minutes |
+| settling (plain deck, ten read cycles) | 4 | 7.4 minutes | 25 minutes |
+| logic_phase | 4 | 2.3 minutes | 9 minutes |
+| comparator | 4 | 1.7 minutes | 7 minutes |
+| supply (calibration and a read line) | 1 | 5.1 minutes | 5 minutes |
+| flow (OpenROAD, two cores) | 1 | 4.8 minutes | 5 minutes |
+| model (block runs and five 1 ms read lines) | 1 | 3.9 minutes | 4 minutes |
+| planted faults (model at tt, logic_phase at four corners, logic) | 6 | | 3.6 minutes of wall time |
 
-The 1000 model calibrations of a trim sample take about 2 s of its minute, so the miss rates of the datasheet stay in CI. The whole-column benches (gain, settling, startup, supply) take about 250 of the roughly 370 minutes above, so the 30-minute aim, and a CI that ends within two hours on a 2-core machine, need fewer whole-column runs or a cheaper column netlist, and neither is in this release.
+The gain and settling rows need neither the logic nor a calibration, so they run as plain decks whose phases come from benches/read_cycle.spice, which took their run folders' time from 157 to 51 minutes against the CI run of commit 507f08b. The trim bench's reset phase takes three operating points in place of a 32-code sweep, and its threshold search a 0.25 ns maximum step in place of 0.1 ns, which took a trim run folder from about 50 to about 26 seconds. The 1000 model calibrations a sample behind the datasheet's miss rates moved to `make miss-rates`. The whole-column startup runs are now the largest share, at about 1 second of one core a tick, and their time points are set by the clock and phase edges rather than the maximum step (a 50 ns maximum saved 6% of a run at tt).
 
 ## Use
 
@@ -89,10 +89,13 @@ The 1000 model calibrations of a trim sample take about 2 s of its minute, so th
 | `make test` | runs the tcltest suite of the measurement scripts and the logic's Icarus testbench |
 | `make crossings` | runs each block's shortest bench and one startup run at the range crossings that the corners miss (recorded in doc/crossings.rst); too long for CI |
 | `make drift` | calibrates eight samples on the model at -40 C and reads them on the transistor transfer from -40 to 105 C (datasheet) |
+| `make miss-rates` | runs the trim bench with 1000 model calibrations a sample at every corner (30 samples) and prints the miss rates of the datasheet |
 | `make full-exposure` | runs the whole column with the default 1 ms exposure at tt, ss_cold and ff_hot: the calibration read held over a whole line, then one read |
 | `make routed` | runs the logic through the OpenROAD flow and writes its routed netlist as SPICE instances of the kit cells into build/flow |
 | `make supply-routed` | runs the whole column at tt with the routed logic in kit cells, for the supply row |
 | `.ci/run` | installs what is missing, builds, tests and runs `signoff run` on every configuration in signoff/ |
+
+The project runs from any folder. ngspice lowercases a whole deck, the d_cosim file name included, so the benches link the compiled logic into each run folder under a lower-case name and name it relative to that folder, where ngspice runs. A run in which the logic does not load fails with ngspice's own line, for example `satcol_short: Unable to open input file.`
 
 The pins, the phase timing and the valid output window are given in doc/timing.rst. The review cases and the residual budget are in doc/design_review.rst, and every design failure with its cause and fix in doc/failures.rst.
 
@@ -101,7 +104,7 @@ The pins, the phase timing and the valid output window are given in doc/timing.r
 | Tool | Used for |
 |---|---|
 | `signoff` | the project's sign-off, which judges every row of the specification over corners and mismatch; only SIGNOFF PASS is signed off |
-| ngspice 45 with d_cosim | every bench, with the logic running in Icarus inside the transistor simulation |
+| ngspice 45 with d_cosim | every bench, with the logic running in Icarus inside the whole-column transients |
 | xschem | the leaf schematics, netlisted to SPICE |
 | Magic | the OTA and trim DAC layouts; with KLayout and Netgen, the DRC, LVS and extraction that `signoff` runs |
 | Icarus Verilog | the logic in d_cosim, the real-number model and the logic's testbenches |
@@ -122,6 +125,6 @@ The pins, the phase timing and the valid output window are given in doc/timing.r
 | benches/ | ngspice decks and command benches |
 | scripts/ | the Tcl measurement library |
 | layout/ | one Magic Tcl script for each drawn block |
-| signoff/ | the configurations (satcol, ota, trim_dac), the locked corners and limits, the open items in signoff/pending, and the configurations that `make crossings`, `make full-exposure` and `make supply-routed` run |
+| signoff/ | the configurations (satcol, ota, trim_dac), the locked corners and limits, the open items in signoff/pending, and the configurations that `make crossings`, `make full-exposure`, `make miss-rates` and `make supply-routed` run |
 | tests/ | tcltest files, the logic testbench, cases/ written here, fixtures/ from elsewhere, faults/ |
 | doc/ | datasheet, phase timing, design review, design failures, crossings and the plots |

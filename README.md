@@ -60,7 +60,7 @@ The logic bench runs the RTL around the model with its own reference checks, and
 
 ## Run time
 
-CI aims at 30 minutes on 8 cores. The run above took 30 minutes (1811 s) and 203 CPU-minutes of user time (`/usr/bin/time` of `.ci/run`, 206 with system time), with nothing else on the machine: ota and trim_dac SIGNOFF PASS, satcol SIGNOFF OPEN on the two rows of signoff/pending, all five planted faults caught, 255 tcltests passed. The run before it, on commit 5b4cd65, took 29 minutes and 193 CPU-minutes, although it still ran the column deck at a 2 ns maximum step and the read-cycle decks with a 40-tick reset state. Its 120 trim runs, the same code as in the final run, took 46 minutes against 52, so the machine's own speed moved the totals by about a tenth between the two runs. The CI run of commit 507f08b took 281 CPU-minutes on this machine, and the review's run of commit a60b306 took 385 on its own. Half of the latter is 192 CPU-minutes, which the final run exceeds by about 5%, so that aim is not met yet.
+CI aims at 30 minutes on 8 cores. The run above took 30 minutes (1811 s) and 203 CPU-minutes of user time (`/usr/bin/time` of `.ci/run`, 206 with system time), with nothing else on the machine: ota and trim_dac SIGNOFF PASS, satcol SIGNOFF OPEN on the two rows of signoff/pending, all five planted faults caught, 255 tcltests passed. The run before it, on commit 5b4cd65, took 29 minutes and 193 CPU-minutes, although it still ran the column deck at a 2 ns maximum step and the read-cycle decks with a 40-tick reset state. Its 120 trim runs, the same code as in the final run, took 46 minutes against 52, so the machine's own speed moved the totals by about a tenth between the two runs. The CI run of commit 507f08b took 281 CPU-minutes on this machine, and the review's run of commit a60b306 took 385 on its own. Half of the latter is 192 CPU-minutes, which the final run exceeds by about 5%, so that aim is not met yet. A third run, of the documentation commit 9ea6a5f, gave the same figures in 31 minutes and 210 CPU-minutes. On a 2-core machine that CPU time alone takes about 105 minutes, inside the two-hour limit with little room.
 
 The bench times below are the spans of each run folder in the final run, with every core busy, so they are upper bounds on each run's CPU time.
 

@@ -37,11 +37,11 @@ xdut anode col clk ibias rst_n outp outn trim4 trim3 trim2 trim1 trim0 done vdd 
 
 * LOGIC OUTPUTS
 * Each phase is a pulse at the line period, starting on its position's tick one register delay after
-* the clock edge, and reaches the phase driver through a kit buffer as the routed logic's outputs do.
-* The reset state (zero, top, rst high, code 16) holds until each first edge, but the row is selected
-* from the start, so line 0 samples the shorted pixel and leaves the plates at a dark line's level.
-* The kept code is 15,
-* so all five DAC bits move at positions 1 and 30, the largest code step that a read can make.
+* the clock edge, and reaches the phase driver through a kit buffer, so its edge and drive are a kit
+* cell's. The reset state (zero, top, rst high, code 16) holds until each first edge, but the row is
+* selected from the start, so line 0 samples the shorted pixel and leaves the plates at a dark line's
+* level. The kept code is 15, so all five DAC bits move at positions 1 and 30, the largest code step
+* that a read can make.
 .subckt satcol_control rst_n clk cmp zero rs rd1 rd2 top share rst pol strobe d4 d3 d2 d1 d0
 + t4 t3 t2 t1 t0 done vdd vss
 vzero zero_drive vss pulse({vdd} 0 {origin+34*tick} {edge} {edge} {(line_ticks-18)*tick-edge} {line})

@@ -122,6 +122,18 @@ bright after mid                3.41 / 0.05     3.40 / 0.07     3.48 / 0.03     
 
 Both tables come from the CI run of commit 3a8d7e7 (every block on its schematic with the OTA and trim DAC extracted).
 
+The decks stand in for the logic with sources and kit buffers, and run without a calibration at a kept code of 15. We compared their dark reads with the whole column's first dark read after calibration (startup bench, logic in d_cosim), which keeps code 15 on the nominal sample at tt and at ff_hot. The decks' first dark read follows a line sampled with zero held, as the calibration read is, and their second follows an exposed dark line.
+
+=================================================  ========  ========
+Dark read, nominal sample, kept code 15 (mV)       tt        ff_hot
+=================================================  ========  ========
+whole column, first read after calibration         0.454     -0.025
+read-cycle deck, read after a line with zero held  0.456     0.038
+read-cycle deck, read after an exposed dark line   0.451     -0.246
+=================================================  ========  ========
+
+Against the like read the decks differ by 0.002 mV at tt and 0.063 mV at ff_hot. At ff_hot the previous line's state alone moves a dark read by 0.28 mV, which is the line memory of review case D1. The decks' figures and the tt startup figure come from the CI run of commit 3a8d7e7, and the ff_hot startup figure from ``signoff sim`` of the startup bench with no mismatch on commit d60c581 (OTA and trim DAC extracted).
+
 Response
 --------
 

@@ -160,7 +160,7 @@ A fourth review read the design with its model, logic and drawn core, and checke
      - Every whole-column bench drove the anode with a voltage through 10 MOhm, a restoring conductance of 100 nS, where the specified sensor has I_ph/(n V_T), about 55 nS at 2 nA at tt and far less when cold. When RD1 connects C1 from the previous line's share level, the column steps and the step reaches the anode through the follower's gate. At tt with 2.09 nA the column at the end of RD1 differs by 0.71 mV between a dark and a bright previous line, against 0.11 mV with the 10 MOhm drive.
      - blocker
      - Bench side: gain and settling are plain decks that drive the anode with a photocurrent beside the kit diode, the model bench's amplifier lines are lit by photocurrents too, and no bench drives the anode through a resistor. Circuit side (next release): both bottom plates go to one fixed level before RD1, in every read and in calibration, and the V_CMI string returns to the current that its remaining job needs.
-     - settling deck at every corner, with dark, mid, bright and 10 pA lines, bright after dark and dark after bright in the CI run of commit 3a8d7e7. tt, ss_cold and ss_hot settle in 3.48 us or less. At ff_hot a 10 pA line after a bright one ends 0.77 mV from the steady line and a bright line after a dark one takes 4.66 us, so the row stays open until the circuit fix
+     - settling deck at every corner, with dark, mid, bright and 10 pA lines, bright after dark and dark after bright in the CI run of commit 3a8d7e7. tt, ss_cold and ss_hot settle in 3.48 us or less. At ff_hot a 10 pA line after a bright one ends 0.77 mV from the steady line and a bright line after a dark one takes 4.66 us, so the row stays open until the circuit fix. The decks' dark reads agree with the whole column's first read after calibration within 0.002 mV at tt and 0.063 mV at ff_hot (datasheet)
    * - D2
      - zero and zero_b come from two separately starved ramps in the phase driver. At ff_hot zero_b crosses mid-supply 0.14 to 0.17 us before zero, and the dark anode moves -0.65 to -0.84 mV. Calibration holds zero, so residual_offset never sees this term.
      - major

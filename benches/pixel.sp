@@ -6,9 +6,11 @@ ibias vbp 0 1u
 xbias vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
 
 * PIXEL AND COLUMN
-vanode drive 0 0
-xfeed drive anode 0 sky130_fd_pr__res_high_po_0p35 L=3.5 mult=1
+* The anode sits at each level on the photocurrent that the replica diode draws there.
+iph 0 anode 0
 xdiode anode 0 sky130_fd_pr__diode_pd2nw_05v5 area=24.5 perim=19.8 rs_int=0
+vreplica replica 0 0
+xreplica replica 0 sky130_fd_pr__diode_pd2nw_05v5 area=24.5 perim=19.8 rs_int=0
 xdut anode col 0 vdd 0 0 pixel
 xsource col vbp vdd column_source
 xline col 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
@@ -27,12 +29,25 @@ vforce forced 0 1.35
 xsource_forced forced vbp vdd column_source
 
 .control
-save v(vdd) i(vforce) i(vdiode) i(vanode_probe) v(anode) v(col) v(xdut.follower) @m.xdut.xm4.msky130_fd_pr__pfet_01v8_lvt[vth] @m.xdut.xm3.msky130_fd_pr__pfet_01v8_lvt[vth]
-dc vanode 0 0.45 0.05
-let level = v(anode)
-let column = v(col)
-let margin = (v(xdut.follower) - abs(@m.xdut.xm4.msky130_fd_pr__pfet_01v8_lvt[vth])) * 1000
-let steps = length(level)
+save v(vdd) i(vforce) i(vdiode) i(vanode_probe) i(vreplica) v(anode) v(col) v(xdut.follower) @m.xdut.xm4.msky130_fd_pr__pfet_01v8_lvt[vth] @m.xdut.xm3.msky130_fd_pr__pfet_01v8_lvt[vth]
+dc vreplica 0 0.45 0.05
+let light = -i(vreplica)
+setplot const
+let steps = 10
+let supply = 0
+let level = vector(10)
+let column = vector(10)
+let margin = vector(10)
+foreach k 0 1 2 3 4 5 6 7 8 9
+  let current = dc1.light[$k]
+  alter iph dc = $&current
+  op
+  let const.level[$k] = v(anode)
+  let const.column[$k] = v(col)
+  let const.supply = v(vdd)
+  let const.margin[$k] = (v(xdut.follower) - abs(@m.xdut.xm4.msky130_fd_pr__pfet_01v8_lvt[vth])) * 1000
+end
+setplot const
 
 * MARGIN AND GAIN PER STEP
 let k = 0
@@ -51,7 +66,7 @@ end
 
 * COLUMN SOURCE HEADROOM
 let top = column[steps - 1]
-let room = v(vdd)[0] - top
+let room = supply - top
 echo "source_room_v = $&room"
 
 dc vforce 0.6 1.5 0.05

@@ -254,6 +254,8 @@ The gain and settling benches ran the whole column with the logic in d_cosim thr
 
 The model bench also took its amplifier table from three read lines with the anode driven through 1 MOhm from 0, 0.35 and 0.7 V. They are now lit in the dark, at 20 nA and at 4.4 uA, which hold the anode at 0.510 V and 0.700 V at tt, and the whole column deck lost its resistor drive. model_agreement moved from 1.522 to 1.555 mV and the smallest step of monotonic from 3.739 to 3.735 mV (model bench at tt by ``signoff sim``).
 
+The pixel DC bench of ``make crossings`` (benches/pixel.sp) swept a voltage into the anode through a kit resistor. It now holds the anode at each level with the photocurrent that a replica diode draws there, one operating point a level. At ss_cold it gave step gains of 0.810 to 0.939 and 0.328 V of column source room (``signoff sim`` of the crossings configuration, nominal sample); it was not run at the crossings corners again.
+
 A reset state of 20 ticks in place of 40 left the first dark read 0.005 mV from the second and moved the settling deck's errors by 0.02 mV or less at tt.
 
 A maximum step of 10 ns in place of 2 ns took the settling deck at tt from 11.0 to 8.5 minutes on the same loaded machine, and moved its errors by 0.01 mV and its settling times by 4 ns or less, so both decks use it.

@@ -24,10 +24,47 @@ rreset vdd rst_n 100
 
 * SENSOR
 * rs_int=0 because the kit diode's internal series resistance leaves its junction without charge in a transient.
-* The photocurrent iph comes from the deck. The replica gives the diode's own current at this corner.
+* The photocurrent iph comes from the deck.
 xsensor anode 0 sky130_fd_pr__diode_pd2nw_05v5 area=24.5 perim=19.8 rs_int=0
-vreplica replica 0 0 ac 1
-xreplica replica 0 sky130_fd_pr__diode_pd2nw_05v5 area=24.5 perim=19.8 rs_int=0
+
+* REPLICA DIODES
+* The diode's own current and capacitance at this corner come from replicas of it, each on its own
+* source, 5 mV apart from 0 to 0.47 V: one operating point gives the current at every step and one
+* AC run the capacitance at every fifth. In the compatibility mode that the sign-off runs set
+* (ngbehavior=hsa), ngspice solves each step of a DC sweep from the start, so a sweep of one replica
+* solved the whole column 101 times and took 40 s or more of a 5-minute deck. The replicas stay on
+* their sources in the transient and add about a tenth to its device load time.
+.subckt replica_group ground base=0
+vstep0 step0 ground {base} ac 1
+vstep1 step1 ground {base+0.005}
+vstep2 step2 ground {base+0.010}
+vstep3 step3 ground {base+0.015}
+vstep4 step4 ground {base+0.020}
+xdiode0 step0 ground sky130_fd_pr__diode_pd2nw_05v5 area=24.5 perim=19.8 rs_int=0
+xdiode1 step1 ground sky130_fd_pr__diode_pd2nw_05v5 area=24.5 perim=19.8 rs_int=0
+xdiode2 step2 ground sky130_fd_pr__diode_pd2nw_05v5 area=24.5 perim=19.8 rs_int=0
+xdiode3 step3 ground sky130_fd_pr__diode_pd2nw_05v5 area=24.5 perim=19.8 rs_int=0
+xdiode4 step4 ground sky130_fd_pr__diode_pd2nw_05v5 area=24.5 perim=19.8 rs_int=0
+.ends replica_group
+xgroup0 0 replica_group base=0
+xgroup1 0 replica_group base=0.025
+xgroup2 0 replica_group base=0.050
+xgroup3 0 replica_group base=0.075
+xgroup4 0 replica_group base=0.100
+xgroup5 0 replica_group base=0.125
+xgroup6 0 replica_group base=0.150
+xgroup7 0 replica_group base=0.175
+xgroup8 0 replica_group base=0.200
+xgroup9 0 replica_group base=0.225
+xgroup10 0 replica_group base=0.250
+xgroup11 0 replica_group base=0.275
+xgroup12 0 replica_group base=0.300
+xgroup13 0 replica_group base=0.325
+xgroup14 0 replica_group base=0.350
+xgroup15 0 replica_group base=0.375
+xgroup16 0 replica_group base=0.400
+xgroup17 0 replica_group base=0.425
+xgroup18 0 replica_group base=0.450
 
 * LOADS AND COLUMN
 ccolumn col 0 1p
@@ -68,12 +105,13 @@ xd3 kept_drive vss vss vdd vdd d3 sky130_fd_sc_hd__buf_2
 xd2 kept_drive vss vss vdd vdd d2 sky130_fd_sc_hd__buf_2
 xd1 kept_drive vss vss vdd vdd d1 sky130_fd_sc_hd__buf_2
 xd0 kept_drive vss vss vdd vdd d0 sky130_fd_sc_hd__buf_2
-xt4 low vss vss vdd vdd t4 sky130_fd_sc_hd__buf_2
-xt3 high vss vss vdd vdd t3 sky130_fd_sc_hd__buf_2
-xt2 high vss vss vdd vdd t2 sky130_fd_sc_hd__buf_2
-xt1 high vss vss vdd vdd t1 sky130_fd_sc_hd__buf_2
-xt0 high vss vss vdd vdd t0 sky130_fd_sc_hd__buf_2
-xdone high vss vss vdd vdd done sky130_fd_sc_hd__buf_2
+* The trim and done outputs feed only the column's own output buffers and never move here.
+vt4 t4 vss 0
+vt3 t3 vss {vdd}
+vt2 t2 vss {vdd}
+vt1 t1 vss {vdd}
+vt0 t0 vss {vdd}
+vdone done vss {vdd}
 .ends satcol_control
 
 .options method=gear klu
@@ -83,25 +121,35 @@ xdone high vss vss vdd vdd done sky130_fd_sc_hd__buf_2
 set num_threads=1
 
 * DIODE LAW
-* The diode's current on a 5 mV grid and its capacitance on a 25 mV grid, from the replica at this
-* corner. The capacitance comes from the current into a 1 V AC source at 1 MHz, with 2 fF added for
-* the follower gate and the switches. The exposed pixel adds 3.8 fF in an AC run with its column held
-* at tt, but the column follows the anode through a flash, and with 4 fF the levels landed 5% (tt)
-* to 9% (ss_cold) high.
-dc vreplica 0 0.5 0.005
-let diode_a = -i(vreplica)
+* The diode's current on the 5 mV grid to 0.45 V and its capacitance on the 25 mV grid, from the replicas. The
+* capacitance comes from the current into a 1 V AC source at 1 MHz, with 2 fF added for the follower
+* gate and the switches. The exposed pixel adds 3.8 fF in an AC run with its column held at tt, but
+* the column follows the anode through a flash, and with 4 fF the levels landed 5% (tt) to 9%
+* (ss_cold) high.
 setplot const
+let diode_a = vector(91)
 let capacitance = vector(19)
-foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
-  let volts = 0.025*$index
-  alter vreplica dc = $&volts
-  ac lin 1 1meg 1meg
-  let const.capacitance[$index] = 2f - imag(i(vreplica))/(2*pi*1meg)
+* A name with a dot after a variable is read as one variable, so the dot comes from a variable too.
+set source = ".vstep"
+set first = ".vstep0"
+op
+foreach group 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
+  foreach step 0 1 2 3 4
+    let index = 5*$group + $step
+    set replica = "v.xgroup$group$source$step"
+    if index <= 90
+      let const.diode_a[index] = -i($replica)
+    end
+  end
 end
-alter vreplica dc = 0
+ac lin 1 1meg 1meg
+foreach group 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
+  set replica = "v.xgroup$group$first"
+  let const.capacitance[$group] = 2f - imag(i($replica))/(2*pi*1meg)
+end
 setplot const
-let grid = vector(100)
-let current = (dc1.diode_a[0,99] + dc1.diode_a[1,100])/2
+let grid = vector(90)
+let current = (diode_a[0,89] + diode_a[1,90])/2
 foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 64 65 66 67 68 69 70 71 72 73 74 75 76 77 78 79 80 81 82 83 84 85 86 87 88 89
   let position = ($index + 0.5)/5
   let below = floor(position)
@@ -122,7 +170,7 @@ foreach level 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
   set last = "$&last"
   let part = current[0,$last]
   let charge = grid[0,$last]
-  let low = dc1.diode_a[top]
+  let low = diode_a[top]
   let high = low + 2*mean(charge)*0.005*top/window
   repeat 60
     let trial = (low + high)/2
@@ -133,7 +181,7 @@ foreach level 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
       let high = trial
     end
   end
-  let hold[$level] = dc1.diode_a[top]
+  let hold[$level] = diode_a[top]
   let flash[$level] = high - hold[$level]
 end
 .endc

@@ -68,12 +68,15 @@ xfeedback xp xn outp outn rst rst_b vdd 0 feedback
 xhold col xp xn vcmi vdd 0 vdd 0 rst rst_b 0 vdd vdd 0 sample_hold
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xp)={0.3*vdd} v(xn)={0.3*vdd}
 
-* Newton's direct try fails on this network at every operating point and every sweep step, and
-* only gmin stepping converges, so the direct try is skipped and the sweep's own try is cut to
-* 10 iterations. That takes about 25% less time, and the converged points move by up to 0.16 mV
-* in the input common mode and 0.05 mV in a sample's residual, inside the solver's tolerance.
+* At the default relative tolerance of 1e-3 each node may stop 0.9 mV from its solution: Newton's
+* direct try left code 31 0.014 mV from a run at 1e-6 on the nominal tt sample. At 1e-6, on one
+* mismatch sample at each corner, every printed figure is within 0.0003 mV of gmin stepping at
+* the default, and the run took 4 to 7 s at tt, ss_hot and ff_hot where gmin stepping took 13 s.
+* In the compatibility mode that the sign-off runs set (ngbehavior=hsa), ngspice solves each sweep
+* step from the start, and at ss_cold that takes over 100 iterations a point, so the run takes 13 s
+* as before; the iteration limits leave room for that.
 * The reset phase takes only the three codes that it prints, each as its own operating point.
-.options noopiter itl2=10
+.options reltol=1e-6 itl1=300 itl2=300
 
 .control
 * CMFB LEVEL SHIFT

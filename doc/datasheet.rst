@@ -97,7 +97,7 @@ A transistor run cannot reach the end of a 10,019-tick line, so the line is put 
 Read cycles on the photodiode
 -----------------------------
 
-The gain and settling rows come from plain read-cycle decks around one include (benches/read_cycle.spice). It feeds the phase driver the logic's read-cycle outputs through kit buffers, with the kept code at 15, so all five DAC bits move at positions 1 and 30, and the anode is lit by a photocurrent beside the kit diode. At each level the steady light is the diode's own current there, from a DC sweep of a replica diode in the same run, so the anode stands still through RD1 as after a full exposure. A flash from position 46 of the line before, after the slow zero release, to position 1 brings the anode there first, because at the cold corners the steady light alone would take seconds. The gain deck reads ten levels, 0 to 0.45 V in 50 mV steps, and prints the anode at each.
+The gain and settling rows come from plain read-cycle decks around one include (benches/read_cycle.spice). It feeds the phase driver the logic's read-cycle outputs through kit buffers, with the kept code at 15, so all five DAC bits move at positions 1 and 30, and the anode is lit by a photocurrent beside the kit diode. At each level the steady light is the diode's own current there, from replicas of the diode on fixed sources every 5 mV in the same run, so the anode stands still through RD1 as after a full exposure. A flash from position 46 of the line before, after the slow zero release, to position 1 brings the anode there first, because at the cold corners the steady light alone would take seconds. The gain deck reads ten levels, 0 to 0.45 V in 50 mV steps, and prints the anode at each.
 
 ==============================  ==============  ==============  ==============  ==============
 Gain deck                       tt              ss_cold         ss_hot          ff_hot

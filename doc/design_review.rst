@@ -174,7 +174,7 @@ A fourth review read the design with its model, logic and drawn core, and checke
    * - D4
      - Through 10 MOhm from 0.45 V the kit diode held the anode at 0.224 V at ss_hot and ff_hot, so the gain row was measured only up to 0.22 V there.
      - minor
-     - The gain deck takes the diode's own current at each level from a DC sweep of a replica in the same run, and a flash charges the anode to the level first. It prints the anode at each level.
+     - The gain deck takes the diode's own current at each level from replicas on fixed sources in the same run, and a flash charges the anode to the level first. It prints the anode at each level.
      - gain deck at every corner in the CI run of commit 3a8d7e7. The top level puts the anode at 0.450 to 0.457 V at every corner, with 3.66 uA of steady light at ss_hot and ff_hot, and the step gains are 0.801 to 0.954
    * - D5
      - The flow timed hold at ff_100C_1v95, but ff_n40C_1v95 has the faster register and the logic runs at -40 C. Hold slack was 0.103 ns.

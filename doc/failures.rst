@@ -212,6 +212,17 @@ Simulator options against CI time
 
 The whole-column benches take about 200 time points a tick at tt, about 70 at each clock edge while the phase driver's kit cells switch and the rest at the 2 ns step that ``tran 2n`` allows. Two options that cut the run time changed the figures. On the first 4 us of the startup deck, ``bypass=1`` took 72 s against 101 s, and ``chgtol=1e-13`` with it took 28 s, but over the whole startup bench at tt (schematic with the OTA and trim DAC extracted, logic in d_cosim) they moved the calibrated dark read from 0.46 mV to -0.52 mV and 1.20 mV, and the read gap from 0.07 mV to 0.60 mV and 1.05 mV. A run with reltol 5e-4 and chgtol 3e-15 gave the same figures as the default options within 0.0003 mV, so the default options stay and the shorter runs were not taken. The full-exposure runs, about 10,240 ticks each, take about 50 points a quiet tick, where the phase driver's outputs stay still, and 443,000 to 516,000 points in all (full-exposure section). The column deck and the read-cycle decks now run at a 10 ns maximum step, which moved the startup run's dark read and read gap at tt by 0.006 mV and the settling deck's figures by 0.02 mV or less (read-cycle section). A 50 ns maximum took 6% more off a startup run at tt and moved its held output by 0.003 mV, because there the clock and phase edges, not the maximum step, set most time points, so it was not taken.
 
+DC sweeps under the sign-off's compatibility mode
+--------------------------------------------------
+
+The sign-off runs set ``ngbehavior=hsa``, and in that mode ngspice solves every step of a DC sweep from the start, as a fresh operating point: a diode and resistor swept over 101 steps took 998 Newton iterations with the mode (10 a step, as many as the operating point) and 287 without it. The trim deck's transfer and the read-cycle decks' replica sweep paid for this on every step.
+
+The read-cycle include swept one replica diode over 101 steps with the whole column in the circuit, and that sweep took 40 s or more of each 5 to 7-minute deck. Replicas of the diode now sit on their own sources every 5 mV from 0 to 0.47 V, so one operating point gives the current at every step and one AC run the capacitance at every fifth. The light and flash of every level came out the same to the printed digit at tt, and the gain deck's figures the same within 0.00003 mV. The replicas stay in the transient and added 12% to its device load time on a two-line run (62.1 s against 55.5 s), less than the sweep cost.
+
+The trim deck's operating points and transfer converged only through gmin stepping at the default relative tolerance (``noopiter`` and ``itl2=10``). At reltol 1e-6, with room for 300 iterations, Newton's direct try converges. Against gmin stepping at the default tolerance every printed figure moved by 0.0003 mV or less, on one mismatch sample at each corner, and the deck took 3.6 to 6.7 s at tt, ss_hot and ff_hot where it had taken 11 to 13 s. At ss_cold each step still needs over 100 iterations and the deck took 13 s as before. On the nominal tt sample the direct try at the default tolerance stopped 0.014 mV from the 1e-6 solution at code 31, because the default lets each output node stop 0.9 mV from its solution; gmin stepping and the 1e-6 run agree there to the printed digit.
+
+Two options tried on a three-line gain deck at tt were not taken: ``bypass=1`` put the second read's anode at 0.79 V instead of 0.05 V, and trapezoidal integration in place of Gear moved the first read's output by 0.010 mV. Raising the transient iteration limit (``itl4``) changed neither the time points nor the iterations. A 0.05 ns maximum step in place of 0.02 ns in the phase-driver bench's CMFB run halved its time but moved the non-overlap gaps from 0.291 to 0.316 ns, so it stays at 0.02 ns.
+
 Routing the clock-gated logic
 -----------------------------
 

@@ -9,16 +9,16 @@ xpixel anode col zero zero_b rs_b vss pixel
 
 * READOUT
 xreadout col outp outn cmp ibias vbn
-+ rd1 rd1_b rd2 rd2_b top top_b share share_b rst rst_b pol pol_b strobe
++ pre pre_b rd1 rd1_b rd2 rd2_b top top_b share share_b rst rst_b pol pol_b strobe
 + dac0 dac1 dac2 dac3 dac4 dac0_b dac1_b dac2_b dac3_b dac4_b ph1 ph1_b ph2 ph2_b vdd vss readout
 
 * LOGIC
-xlogic rst_n clk cmp zero_l rs_l rd1_l rd2_l top_l share_l rst_l pol_l strobe_l d4_l d3_l d2_l d1_l d0_l
+xlogic rst_n clk cmp zero_l rs_l pre_l rd1_l rd2_l top_l share_l rst_l pol_l strobe_l d4_l d3_l d2_l d1_l d0_l
 + t4_l t3_l t2_l t1_l t0_l done_l vdd vss satcol_control
 
 * PHASES
-xphases clk zero_l rs_l rd1_l rd2_l top_l share_l rst_l pol_l strobe_l d4_l d3_l d2_l d1_l d0_l vbn
-+ zero zero_b rs_b rd1 rd1_b rd2 rd2_b top top_b share share_b rst rst_b pol pol_b strobe
+xphases clk zero_l rs_l pre_l rd1_l rd2_l top_l share_l rst_l pol_l strobe_l d4_l d3_l d2_l d1_l d0_l vbn
++ zero zero_b rs_b pre pre_b rd1 rd1_b rd2 rd2_b top top_b share share_b rst rst_b pol pol_b strobe
 + dac4 dac3 dac2 dac1 dac0 dac4_b dac3_b dac2_b dac1_b dac0_b ph1 ph1_b ph2 ph2_b vdd vss phase_driver
 
 * OUTPUT PINS

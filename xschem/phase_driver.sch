@@ -441,3 +441,18 @@ T {wire estimate} 2820 -405 0 0 0.2 0.2 {}
 C {devices/parax_cap.sym} 2950 -400 0 0 {name=Cw30 gnd=vss value=2f}
 C {devices/lab_pin.sym} 2950 -410 0 0 {name=l200 lab=ph2_b}
 T {wire estimate} 2970 -405 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -1200 -1100 0 0 {name=p90 lab=pre_l}
+C {devices/opin.sym} -1200 -1070 0 0 {name=p91 lab=pre}
+C {devices/opin.sym} -1200 -1040 0 0 {name=p92 lab=pre_b}
+C {sky130_stdcells/inv_1.sym} 0 -1100 0 0 {name=xb_pre VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} -40 -1100 0 0 {name=l900 lab=pre_l}
+C {devices/lab_pin.sym} 40 -1100 0 1 {name=l901 lab=pre_b}
+C {sky130_stdcells/inv_1.sym} 200 -1100 0 0 {name=xt_pre VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 160 -1100 0 0 {name=l902 lab=pre_b}
+C {devices/lab_pin.sym} 240 -1100 0 1 {name=l903 lab=pre}
+C {devices/parax_cap.sym} 3100 -600 0 0 {name=Cw31 gnd=vss value=2f}
+C {devices/lab_pin.sym} 3100 -610 0 0 {name=l904 lab=pre}
+T {wire estimate} 3130 -600 0 0 0.2 0.2 {}
+C {devices/parax_cap.sym} 3100 -400 0 0 {name=Cw32 gnd=vss value=2f}
+C {devices/lab_pin.sym} 3100 -410 0 0 {name=l905 lab=pre_b}
+T {wire estimate} 3130 -400 0 0 0.2 0.2 {}

@@ -231,3 +231,82 @@ T {wire estimate} 2130 500 0 0 0.2 0.2 {}
 C {devices/parax_cap.sym} 2400 500 0 0 {name=C7 gnd=vss value=3f}
 C {devices/lab_pin.sym} 2400 490 0 0 {name=l49 lab=xn}
 T {wire estimate} 2430 500 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -400 20 0 0 {name=p15 lab=vpre}
+C {devices/iopin.sym} -400 50 0 0 {name=p16 lab=pre}
+C {devices/iopin.sym} -400 80 0 0 {name=p17 lab=pre_b}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 0 0 0 {name=M6n
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3020 -30 0 1 {name=l200 lab=vpre}
+C {devices/lab_pin.sym} 3020 30 0 1 {name=l201 lab=b1}
+C {devices/lab_pin.sym} 2980 0 0 0 {name=l202 lab=pre}
+C {devices/lab_pin.sym} 3020 0 0 1 {name=l203 lab=vss}
+T {precharge of C1 to the dark level, same gate as RD1} 3070 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 200 0 0 {name=M6p
+W=1.68
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3020 170 0 1 {name=l210 lab=b1}
+C {devices/lab_pin.sym} 3020 230 0 1 {name=l211 lab=vpre}
+C {devices/lab_pin.sym} 2980 200 0 0 {name=l212 lab=pre_b}
+C {devices/lab_pin.sym} 3020 200 0 1 {name=l213 lab=vdd}
+T {pfet half of the gate} 3070 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 0 0 0 {name=M7n
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3620 -30 0 1 {name=l220 lab=vpre}
+C {devices/lab_pin.sym} 3620 30 0 1 {name=l221 lab=b2}
+C {devices/lab_pin.sym} 3580 0 0 0 {name=l222 lab=pre}
+C {devices/lab_pin.sym} 3620 0 0 1 {name=l223 lab=vss}
+T {precharge of C2, same size as C1 so the kicks are common mode} 3670 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 200 0 0 {name=M7p
+W=1.68
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3620 170 0 1 {name=l230 lab=b2}
+C {devices/lab_pin.sym} 3620 230 0 1 {name=l231 lab=vpre}
+C {devices/lab_pin.sym} 3580 200 0 0 {name=l232 lab=pre_b}
+C {devices/lab_pin.sym} 3620 200 0 1 {name=l233 lab=vdd}
+T {pfet half of the gate} 3670 190 0 0 0.2 0.2 {}

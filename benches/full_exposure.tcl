@@ -25,7 +25,7 @@ set first [column::line_start 0]
 proc at {tick} {
     return [format %.9g [column::tick $tick]]
 }
-set stop [at [expr {$first + 41}]]
+set stop [at [expr {$first + 43}]]
 
 # DECK
 # Only the instants below are measured, because a waveform file of 10,000 ticks would be far
@@ -45,9 +45,9 @@ set measures {"let out_difference = v(outp) - v(outn)"}
 lappend measures "meas tran done_time when v(done)=[expr {$vdd / 2}] rise=1"
 lappend measures [window held_start $held]
 lappend measures [window held_end [expr {$first - 1}]]
-lappend measures [window read_output [expr {$first + 39}]]
-lappend measures "meas tran anode_exposed find v(anode) at=[at [expr {$first + 15}]]"
-lappend measures "meas tran anode_dark find v(anode) at=[at [expr {$first + 28}]]"
+lappend measures [window read_output [expr {$first + 41}]]
+lappend measures "meas tran anode_exposed find v(anode) at=[at [expr {$first + 17}]]"
+lappend measures "meas tran anode_dark find v(anode) at=[at [expr {$first + 30}]]"
 foreach node {xp xn} {
     lappend measures "meas tran ${node}_start find v(xdut.xreadout.$node) at=[at $held]"
     lappend measures "meas tran ${node}_end find v(xdut.xreadout.$node) at=[at [expr {$first - 1}]]"

@@ -11,6 +11,7 @@ Vclk clk 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
 Vzero zero_l 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 4u 0 4.001u {vdd})
 Vrd1 rd1_l 0 pwl(0 0 0.5u 0 0.501u {vdd} 1.5u {vdd} 1.501u 0)
 Vrs rs_l 0 {vdd}
+Vpre pre_l 0 0
 Vrd2 rd2_l 0 0
 Vtop top_l 0 0
 Vshare share_l 0 {vdd}
@@ -30,8 +31,8 @@ Vt2 t2_l 0 0
 Vt1 t1_l 0 0
 Vt0 t0_l 0 0
 
-XPD clk zero_l rs_l rd1_l rd2_l top_l share_l rst_l pol_l strobe_l t4_l t3_l t2_l t1_l t0_l vbn
-+ zero zero_b rs_b rd1 rd1_b rd2 rd2_b top top_b share share_b rst rst_b pol pol_b strobe
+XPD clk zero_l rs_l pre_l rd1_l rd2_l top_l share_l rst_l pol_l strobe_l t4_l t3_l t2_l t1_l t0_l vbn
++ zero zero_b rs_b pre pre_b rd1 rd1_b rd2 rd2_b top top_b share share_b rst rst_b pol pol_b strobe
 + t4 t3 t2 t1 t0 t4_b t3_b t2_b t1_b t0_b ph1 ph1_b ph2 ph2_b vdd 0 phase_driver
 
 * LOADS

@@ -15,7 +15,8 @@ xocm_bottom outp 0 0 sky130_fd_pr__res_high_po_0p35 L=100 mult=1
 
 * CONTROLS
 * Logic phases from PWL sources, 1 ns edges through 3 kOhm. Zero is released on a 0.5 us ramp through 10 kOhm.
-* A dark read with zero held comes first, so both bottom plates start from a previous line as in a read cycle.
+* A dark read with zero held comes first, so both bottom plates start from a previous line. As in a read
+* cycle, both plates are precharged to the dark level for two ticks, one tick before RD1.
 vzero zero_src 0 pwl 0 {vdd} 2.5u {vdd} 3u 0 31.3u 0 31.301u {vdd}
 vzero_b zero_b_src 0 pwl 0 0 2.5u 0 3u {vdd} 31.3u {vdd} 31.301u 0
 xzero zero_src zero 0 sky130_fd_pr__res_high_po_0p35 L=10 mult=1
@@ -28,6 +29,10 @@ vrd2 rd2_src 0 pwl 0 0 1.2u 0 1.201u {vdd} 2.2u {vdd} 2.201u 0 31.4u 0 31.401u {
 vrd2_b rd2_b_src 0 pwl 0 {vdd} 1.2u {vdd} 1.201u 0 2.2u 0 2.201u {vdd} 31.4u {vdd} 31.401u 0 32.2u 0 32.201u {vdd}
 xrd2 rd2_src rd2 0 sky130_fd_pr__res_high_po_0p35 L=3 mult=1
 xrd2_b rd2_b_src rd2_b 0 sky130_fd_pr__res_high_po_0p35 L=3 mult=1
+vpre pre_src 0 pwl 0 0 29.7u 0 29.701u {vdd} 29.9u {vdd} 29.901u 0
+vpre_b pre_b_src 0 pwl 0 {vdd} 29.7u {vdd} 29.701u 0 29.9u 0 29.901u {vdd}
+xpre pre_src pre 0 sky130_fd_pr__res_high_po_0p35 L=3 mult=1
+xpre_b pre_b_src pre_b 0 sky130_fd_pr__res_high_po_0p35 L=3 mult=1
 vtop top_src 0 pwl 0 {vdd} 32.3u {vdd} 32.301u 0
 vtop_b top_b_src 0 pwl 0 0 32.3u 0 32.301u {vdd}
 xtop top_src top 0 sky130_fd_pr__res_high_po_0p35 L=3 mult=1
@@ -45,7 +50,8 @@ xline col 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 
 * HOLD AND FEEDBACK
 * Share stays open and the outputs stay shorted: without the OTA the read stops before amplify.
-xhold col xp xn vcmi rd1 rd1_b rd2 rd2_b top top_b low high vdd 0 sample_hold
+xlevel vpre pre_b vbp vdd 0 dark_level
+xhold col xp xn vcmi vpre pre pre_b rd1 rd1_b rd2 rd2_b top top_b low high vdd 0 sample_hold
 xfeedback xp xn outp outn high low vdd 0 feedback
 xload_p outp 0 sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1 m=1
 xload_n outn 0 sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1 m=1

@@ -4,7 +4,7 @@
 vdd vdd 0 {vdd}
 vlevel level 0 0.9
 vhigh on 0 {vdd}
-xhold level xp xn level on 0 on 0 on 0 on 0 vdd 0 sample_hold
+xhold level xp xn level level on 0 on 0 on 0 on 0 on 0 vdd 0 sample_hold
 xfeedback xp xn level outn on 0 vdd 0 feedback
 
 .control

@@ -75,24 +75,25 @@ xdut anode col clk ibias rst_n outp outn trim4 trim3 trim2 trim1 trim0 done vdd 
 * LOGIC OUTPUTS
 * Each phase is a pulse at the line period, starting on its position's tick one register delay after
 * the clock edge, and reaches the phase driver through a kit buffer, so its edge and drive are a kit
-* cell's. The reset state (zero, top, rst high, code 16) holds until each first edge, but the row is
-* selected from the start, so line 0 samples the shorted pixel and leaves the plates at a dark line's
-* level. The kept code is 15, so all five DAC bits move at positions 1 and 30, the largest code step
-* that a read can make.
-.subckt satcol_control rst_n clk cmp zero rs rd1 rd2 top share rst pol strobe d4 d3 d2 d1 d0
+* cell's. The reset state (zero, top, rst high, pre low, code 16) holds until each first edge, but the
+* row is selected from the start, so line 0 samples the shorted pixel. The kept code is 15, so all five
+* DAC bits move at positions 1 and 32, the largest code step that a read can make.
+.subckt satcol_control rst_n clk cmp zero rs pre rd1 rd2 top share rst pol strobe d4 d3 d2 d1 d0
 + t4 t3 t2 t1 t0 done vdd vss
-vzero zero_drive vss pulse({vdd} 0 {origin+34*tick} {edge} {edge} {(line_ticks-18)*tick-edge} {line})
-vrs rs_drive vss pulse({vdd} 0 {origin+32*tick} {edge} {edge} {tick-edge} {line})
-vrd1 rd1_drive vss pulse(0 {vdd} {origin+3*tick} {edge} {edge} {12*tick-edge} {line})
-vrd2 rd2_drive vss pulse(0 {vdd} {origin+17*tick} {edge} {edge} {11*tick-edge} {line})
-vtop top_drive vss pulse({vdd} 0 {origin+29*tick} {edge} {edge} {(line_ticks-27)*tick-edge} {line})
-vshare share_drive vss pulse(0 {vdd} {origin+31*tick} {edge} {edge} {(line_ticks-31)*tick-edge} {line})
-vrst rst_drive vss pulse({vdd} 0 {origin+30*tick} {edge} {edge} {(line_ticks-29)*tick-edge} {line})
+vzero zero_drive vss pulse({vdd} 0 {origin+36*tick} {edge} {edge} {(line_ticks-18)*tick-edge} {line})
+vrs rs_drive vss pulse({vdd} 0 {origin+34*tick} {edge} {edge} {tick-edge} {line})
+vpre pre_drive vss pulse(0 {vdd} {origin+2*tick} {edge} {edge} {2*tick-edge} {line})
+vrd1 rd1_drive vss pulse(0 {vdd} {origin+5*tick} {edge} {edge} {12*tick-edge} {line})
+vrd2 rd2_drive vss pulse(0 {vdd} {origin+19*tick} {edge} {edge} {11*tick-edge} {line})
+vtop top_drive vss pulse({vdd} 0 {origin+31*tick} {edge} {edge} {(line_ticks-28)*tick-edge} {line})
+vshare share_drive vss pulse(0 {vdd} {origin+33*tick} {edge} {edge} {(line_ticks-33)*tick-edge} {line})
+vrst rst_drive vss pulse({vdd} 0 {origin+32*tick} {edge} {edge} {(line_ticks-31)*tick-edge} {line})
 vhigh high vss {vdd}
 vlow low vss 0
-vcode kept_drive vss pulse(0 {vdd} {origin+30*tick} {edge} {edge} {(line_ticks-29)*tick-edge} {line})
+vcode kept_drive vss pulse(0 {vdd} {origin+32*tick} {edge} {edge} {(line_ticks-31)*tick-edge} {line})
 xzero zero_drive vss vss vdd vdd zero sky130_fd_sc_hd__buf_2
 xrs rs_drive vss vss vdd vdd rs sky130_fd_sc_hd__buf_2
+xpre pre_drive vss vss vdd vdd pre sky130_fd_sc_hd__buf_2
 xrd1 rd1_drive vss vss vdd vdd rd1 sky130_fd_sc_hd__buf_2
 xrd2 rd2_drive vss vss vdd vdd rd2 sky130_fd_sc_hd__buf_2
 xtop top_drive vss vss vdd vdd top sky130_fd_sc_hd__buf_2
@@ -114,7 +115,10 @@ vt0 t0 vss {vdd}
 vdone done vss {vdd}
 .ends satcol_control
 
-.options method=gear klu
+* At the default reltol of 1e-3 the held output jumped by up to 5.5 mV during the hold at ff_hot and a
+* bright line after a dark one settled at 4.69 us against 3.63 us at 1e-4. 2e-4 matches 1e-4 within
+* 0.007 mV on every change of the settling deck there, and 5e-4 missed by 0.025 mV.
+.options method=gear klu reltol=2e-4
 .csparam tick={tick} line={line} origin={origin}
 
 .control
@@ -158,7 +162,7 @@ end
 
 * LIGHT FOR EACH LEVEL
 * hold[k] is the diode's own current at 25k mV, the steady light that keeps the anode there as after
-* a full exposure. flash[k] is added from position 46 to position 1 and charges the anode from 0 V to
+* a full exposure. flash[k] is added from position 48 to position 3 and charges the anode from 0 V to
 * the level by then (C dV/dt = I - I_d, by bisection on the time it takes), because at the cold
 * corners the steady light alone would take seconds.
 let flash = vector(19)*0

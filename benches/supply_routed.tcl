@@ -46,11 +46,11 @@ if {[llength $missing]} {
 # WINDOWS
 # A transistor run cannot reach the end of a 10,019-tick line, so the line is put together from
 # two windows. The calibration's dark read, from rs rising to share rising, switches the same
-# nets as a line's 35-tick read cycle (rs, rd1, rd2, top, rst, share, the CMFB clock and the
+# nets as a line's 37-tick read cycle (rs, pre, rd1, rd2, top, rst, share, the CMFB clock and the
 # counter) and stands for it. The first 20 ticks after done, zero release included, stand for the
 # rest of the line, where only the position counter moves. The counter's upper bits, which toggle
 # once in many ticks, and the read cycle's zero edges and top rise are not simulated.
-set readTicks 35                ;# positions 0 to 34
+set readTicks 37                ;# positions 0 to 36
 set lineTicks 10019             ;# EXPOSURE plus 19
 set exposureTicks 20
 set period $column::period

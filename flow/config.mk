@@ -29,7 +29,7 @@ export CORE_UTILIZATION  = 20
 export PLACE_DENSITY     = 0.60
 export HOLD_SLACK_MARGIN = 0.1
 
-# A clkbuf_4 tree is enough for 55 registers behind four clock gates at 10 MHz, and its switching
+# A clkbuf_4 tree is enough for 56 registers behind four clock gates at 10 MHz, and its switching
 # counts in the supply current.
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_4
 

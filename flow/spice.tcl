@@ -66,7 +66,7 @@ if {[catch {exec yosys -q -p $script >& [file join $scratch yosys.log]}]} {
 }
 # PORT ORDER
 # The wrapper in spice/ connects the netlist by position, so its ports are put in one fixed order.
-set order {rst_n clk cmp zero rs rd1 rd2 top share rst pol strobe dac.4 dac.3 dac.2 dac.1 dac.0
+set order {rst_n clk cmp zero rs pre rd1 rd2 top share rst pol strobe dac.4 dac.3 dac.2 dac.1 dac.0
     trim.4 trim.3 trim.2 trim.1 trim.0 done VDD VSS}
 set handle [open $output]
 set text [read $handle]

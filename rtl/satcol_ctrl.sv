@@ -1,13 +1,14 @@
 // Phase sequencer and trim search of the satcol column readout.
 
 module satcol_ctrl #(
-    parameter int EXPOSURE = 10000            // ticks from zero release to the end of RD1, at least 21
+    parameter int EXPOSURE = 10000            // ticks from zero release to the end of RD1, at least 23
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       cmp,
     output logic       zero,
     output logic       rs,
+    output logic       pre,
     output logic       rd1,
     output logic       rd2,
     output logic       top,
@@ -20,50 +21,49 @@ module satcol_ctrl #(
     output logic       done
 );
 
+    // READ CYCLE POSITIONS
+    localparam int LINE_TICKS    = EXPOSURE + 19;
+    localparam int POSITION_BITS = $clog2(LINE_TICKS);
+    localparam int POS_SHARE_OFF = 0;
+    localparam int POS_RST_ON    = 1;
+    localparam int POS_PRE_ON    = 2;
+    localparam int POS_TOP_ON    = 3;
+    localparam int POS_PRE_OFF   = 4;
+    localparam int POS_RD1_ON    = 5;
+    localparam int POS_RD1_OFF   = 17;
+    localparam int POS_ZERO_ON   = 18;
+    localparam int POS_RD2_ON    = 19;
+    localparam int POS_RD2_OFF   = 30;
+    localparam int POS_TOP_OFF   = 31;
+    localparam int POS_RST_OFF   = 32;
+    localparam int POS_SHARE_ON  = 33;
+    localparam int POS_RS_OFF    = 34;
+    localparam int POS_RS_ON     = 35;
+    localparam int POS_ZERO_OFF  = 36;
+
     // CALIBRATION TICKS
     // The tick counter holds the number of the rising edge since rst_n was first sampled high,
     // so it starts at 2 behind the reset synchronizer.
-    localparam int TICK_FIRST   = 2;
+    localparam int TICK_FIRST     = 2;
     // The dark read waits SETTLE ticks after reset release, because V_CMI, V_OCM and the
     // switched-capacitor CMFB come up together, and an output common mode still moving drags
     // V_CMI through C_F between the two sampling edges (about 20 mV of false offset at tt).
-    localparam int SETTLE       = 60;
-    localparam int TICK_RS      = SETTLE;
-    localparam int TICK_PRE_ON  = SETTLE + 1;  // C2's bottom plate follows the column
-    localparam int TICK_RD1_ON  = SETTLE + 2;
-    localparam int TICK_PRE_OFF = SETTLE + 10;
-    localparam int TICK_RD1_OFF = SETTLE + 22;
-    localparam int TICK_RD2_ON  = SETTLE + 23;
-    localparam int TICK_RD2_OFF = SETTLE + 34;
-    localparam int TICK_TOP_OFF = SETTLE + 35;
-    localparam int TICK_RST_OFF = SETTLE + 36;
-    localparam int TICK_SHARE   = SETTLE + 37;
-    localparam int TICK_SEARCH  = SETTLE + 45;
-    localparam int BIT_TICKS    = 8;
-    localparam int POL_TICKS    = 5 * BIT_TICKS;
-    localparam int TICK_KEEP    = TICK_SEARCH + 2 * POL_TICKS;
-    localparam int TICK_DONE    = TICK_KEEP + 7;
+    localparam int SETTLE         = 60;
+    localparam int TICK_RS        = SETTLE;
+    localparam int TICK_LEVEL_ON  = SETTLE + 1;   // both plates from power-up to the dark level
+    localparam int TICK_LEVEL_OFF = SETTLE + 9;
+    // The dark read then runs a line's phases from its precharge on, at READ_ORIGIN plus the
+    // position, so V_CMI has settled exactly as far at both sampling edges as in a line.
+    localparam int READ_ORIGIN    = SETTLE + 8;
+    localparam int TICK_SHARE     = READ_ORIGIN + POS_SHARE_ON;
+    localparam int TICK_SEARCH    = TICK_SHARE + 8;
+    localparam int BIT_TICKS      = 8;
+    localparam int POL_TICKS      = 5 * BIT_TICKS;
+    localparam int TICK_KEEP      = TICK_SEARCH + 2 * POL_TICKS;
+    localparam int TICK_DONE      = TICK_KEEP + 7;
 
-    // READ CYCLE POSITIONS
-    localparam int LINE_TICKS   = EXPOSURE + 19;
-    localparam int POSITION_BITS = $clog2(LINE_TICKS);
-    localparam int POS_SHARE_OFF = 0;
-    localparam int POS_RST_ON   = 1;
-    localparam int POS_TOP_ON   = 2;
-    localparam int POS_RD1_ON   = 3;
-    localparam int POS_RD1_OFF  = 15;
-    localparam int POS_ZERO_ON  = 16;
-    localparam int POS_RD2_ON   = 17;
-    localparam int POS_RD2_OFF  = 28;
-    localparam int POS_TOP_OFF  = 29;
-    localparam int POS_RST_OFF  = 30;
-    localparam int POS_SHARE_ON = 31;
-    localparam int POS_RS_OFF   = 32;
-    localparam int POS_RS_ON    = 33;
-    localparam int POS_ZERO_OFF = 34;
-
-    if (EXPOSURE < 21) begin : g_exposure_check
-        $error("EXPOSURE must be at least 21 ticks to leave a valid output window");
+    if (EXPOSURE < 23) begin : g_exposure_check
+        $error("EXPOSURE must be at least 23 ticks to leave a valid output window");
     end
 
     // RESET SYNCHRONIZER
@@ -79,7 +79,7 @@ module satcol_ctrl #(
 
     // STATE
     logic        calibrating;
-    logic [7:0]  tick;                        // up to TICK_DONE, 192
+    logic [7:0]  tick;                        // up to TICK_DONE, 196
     logic [POSITION_BITS-1:0] position;       // read cycle position
     logic [4:0]  code;                        // bits kept so far in this polarity
     logic [4:0]  code_straight;               // result of polarity 0
@@ -188,6 +188,7 @@ module satcol_ctrl #(
         if (!reset_n) begin
             zero  <= 1'b1;
             rs    <= 1'b0;
+            pre   <= 1'b0;
             rd1   <= 1'b0;
             rd2   <= 1'b0;
             top   <= 1'b1;
@@ -197,19 +198,22 @@ module satcol_ctrl #(
         end else if (calibrating) begin
 
             // dark read with zero held
-            // Both bottom plates are first brought to the column, as a previous line leaves them,
-            // so the sampling edges kick V_CMI no harder than in a normal read.
+            // A long first precharge brings both bottom plates from their power-up state to the
+            // dark level. The read's own precharge then follows, so every sampling edge kicks V_CMI
+            // no harder than in a line.
             case (tick)
-                8'(TICK_RS):      rs    <= 1'b1;
-                8'(TICK_PRE_ON):  rd2   <= 1'b1;
-                8'(TICK_RD1_ON):  rd1   <= 1'b1;
-                8'(TICK_PRE_OFF): rd2   <= 1'b0;
-                8'(TICK_RD1_OFF): rd1   <= 1'b0;
-                8'(TICK_RD2_ON):  rd2   <= 1'b1;
-                8'(TICK_RD2_OFF): rd2   <= 1'b0;
-                8'(TICK_TOP_OFF): top   <= 1'b0;
-                8'(TICK_RST_OFF): rst   <= 1'b0;
-                8'(TICK_SHARE):   share <= 1'b1;
+                8'(TICK_RS):                      rs    <= 1'b1;
+                8'(TICK_LEVEL_ON):                pre   <= 1'b1;
+                8'(TICK_LEVEL_OFF):               pre   <= 1'b0;
+                8'(READ_ORIGIN + POS_PRE_ON):     pre   <= 1'b1;
+                8'(READ_ORIGIN + POS_PRE_OFF):    pre   <= 1'b0;
+                8'(READ_ORIGIN + POS_RD1_ON):     rd1   <= 1'b1;
+                8'(READ_ORIGIN + POS_RD1_OFF):    rd1   <= 1'b0;
+                8'(READ_ORIGIN + POS_RD2_ON):     rd2   <= 1'b1;
+                8'(READ_ORIGIN + POS_RD2_OFF):    rd2   <= 1'b0;
+                8'(READ_ORIGIN + POS_TOP_OFF):    top   <= 1'b0;
+                8'(READ_ORIGIN + POS_RST_OFF):    rst   <= 1'b0;
+                8'(TICK_SHARE):                   share <= 1'b1;
                 default: ;
             endcase
 
@@ -228,7 +232,9 @@ module satcol_ctrl #(
                     rst <= 1'b1;
                     dac <= 5'd16;
                 end
+                POSITION_BITS'(POS_PRE_ON):    pre   <= 1'b1;
                 POSITION_BITS'(POS_TOP_ON):    top   <= 1'b1;
+                POSITION_BITS'(POS_PRE_OFF):   pre   <= 1'b0;
                 POSITION_BITS'(POS_RD1_ON):    rd1   <= 1'b1;
                 POSITION_BITS'(POS_RD1_OFF):   rd1   <= 1'b0;
                 POSITION_BITS'(POS_ZERO_ON):   zero  <= 1'b1;

@@ -5,7 +5,7 @@ namespace eval column {
     variable firstEdge 50e-9   ;# first rising clock edge
     variable release 2e-6      ;# reset released, 1 us after the supply ramp
     variable ramp 1e-6         ;# supply ramp
-    variable doneTick 192      ;# done rises, as the logic's calibration table gives
+    variable doneTick 196      ;# done rises, as the logic's calibration table gives
     variable lineTicks 49      ;# EXPOSURE of the short build plus 19
 }
 
@@ -31,11 +31,11 @@ proc column::tick {number} {
 
 # LINE STARTS
 # Read cycle number index begins at this tick (its position 0, where the previous hold ends).
-# The first exposure starts one tick after done, at position 34 of the cycle before read 0.
+# The first exposure starts one tick after done, at position 36 of the cycle before read 0.
 proc column::line_start {index} {
     variable doneTick
     variable lineTicks
-    return [expr {$doneTick + 1 - 34 + $lineTicks * ($index + 1)}]
+    return [expr {$doneTick + 1 - 36 + $lineTicks * ($index + 1)}]
 }
 
 # DECK

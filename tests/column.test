@@ -13,9 +13,9 @@ test tick-later {ticks are 100 ns apart} -body {
     expr {[column::tick 10] - [column::tick 0]}
 } -match near -result 1e-6
 
-test line-start {the first read cycle begins 16 ticks after done} -body {
+test line-start {the first read cycle begins 14 ticks after done} -body {
     list [column::line_start 0] [column::line_start 2]
-} -result {208 306}
+} -result {210 308}
 
 test deck-dark {the deck's sensor is the diode alone, with no anode drive} -body {
     set deck [column::deck /root header.spice cells.spice logic 1.8 1e-6 {v(outp)}]

@@ -102,16 +102,16 @@ test flow-cells-no-nodes {an instance line without nodes fails} -body {
 } -returnCodes error -match glob -result {instance without nodes*}
 
 # LINE CURRENT
-test flow-line-current {35 read ticks of a 10,019-tick line} -body {
-    flow::line_current 100e-6 50e-6 35 10019
-} -match near -result 5.0174668130552e-05
+test flow-line-current {37 read ticks of a 10,019-tick line} -body {
+    flow::line_current 100e-6 50e-6 37 10019
+} -match near -result 5.018464916658349e-05
 
 test flow-line-current-order {read and exposure currents are not interchangeable} -body {
-    flow::line_current 50e-6 100e-6 35 10019
-} -match near -result 9.9825331869448e-05
+    flow::line_current 50e-6 100e-6 37 10019
+} -match near -result 9.981535083341652e-05
 
 test flow-line-current-short {a line no longer than its read fails} -body {
-    flow::line_current 100e-6 50e-6 35 35
-} -returnCodes error -match glob -result {a line of 35 ticks cannot hold a read of 35}
+    flow::line_current 100e-6 50e-6 37 37
+} -returnCodes error -match glob -result {a line of 37 ticks cannot hold a read of 37}
 
 cleanupTests

@@ -28,11 +28,15 @@ proc run_bench {name exposure args} {
 }
 
 test logic-short {phase table, search and reset with a short exposure} -body {
-    regexp {line period 49 ticks, read cycle 39 ticks, valid window 10 ticks} [run_bench short 30]
+    regexp {line period 49 ticks, read cycle 41 ticks, valid window 8 ticks} [run_bench short 30]
 } -result 1
 
 test logic-default {default exposure, one line of 10019 ticks} -body {
-    regexp {line period 10019 ticks, read cycle 39 ticks, valid window 9980 ticks} [run_bench default 10000]
+    regexp {line period 10019 ticks, read cycle 41 ticks, valid window 9978 ticks} [run_bench default 10000]
+} -result 1
+
+test logic-shortest {the shortest exposure leaves a one-tick valid window} -body {
+    regexp {line period 42 ticks, read cycle 41 ticks, valid window 1 ticks} [run_bench shortest 23]
 } -result 1
 
 test logic-missing-cases {a missing case file fails} -body {
@@ -56,9 +60,9 @@ test logic-cosim-build {the d_cosim wrapper builds with a short exposure} -body 
 } -result 1
 
 test logic-exposure-floor {an exposure that leaves no valid window is refused} -body {
-    exec iverilog -g2012 -P satcol_cosim.EXPOSURE=20 -o [file join $work refused] \
+    exec iverilog -g2012 -P satcol_cosim.EXPOSURE=22 -o [file join $work refused] \
         [file join $root rtl satcol_cosim.sv] [file join $root rtl satcol_ctrl.sv]
-} -returnCodes error -match glob -result {*at least 21*}
+} -returnCodes error -match glob -result {*at least 23*}
 
 # MODEL TESTBENCH
 source [file join $root scripts trim.tcl]
@@ -133,9 +137,9 @@ test cases-empty {a file with no case fails} -body {
 } -returnCodes error -result {no cases}
 
 test counts-read {counts and an analog figure are read} -body {
-    logic::counts "x\nlogic.failures = 2\nlogic.unknown_outputs = 0\nlogic.done_time_us = 19.250\n" \
+    logic::counts "x\nlogic.failures = 2\nlogic.unknown_outputs = 0\nlogic.done_time_us = 19.650\n" \
         {failures unknown_outputs done_time_us}
-} -result {failures 2 unknown_outputs 0 done_time_us 19.250}
+} -result {failures 2 unknown_outputs 0 done_time_us 19.650}
 
 test counts-missing {a count that is not printed fails} -body {
     logic::counts "logic.failures = 0\n" {failures unknown_outputs}

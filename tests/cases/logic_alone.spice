@@ -12,7 +12,7 @@ vcompare cmp 0 0
 * LOGIC
 abridge_in [rst_n clk cmp] [logic_rst_n logic_clk logic_cmp] to_logic
 alogic [logic_rst_n logic_clk logic_cmp]
-+ [logic_zero logic_rs logic_rd1 logic_rd2 logic_top logic_share logic_rst logic_pol logic_strobe
++ [logic_zero logic_rs logic_pre logic_rd1 logic_rd2 logic_top logic_share logic_rst logic_pol logic_strobe
 + logic_d4 logic_d3 logic_d2 logic_d1 logic_d0 logic_t4 logic_t3 logic_t2 logic_t1 logic_t0 logic_done] satcol_logic
 abridge_out [logic_done] [done] from_logic
 

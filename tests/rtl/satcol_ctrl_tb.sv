@@ -6,12 +6,12 @@ module satcol_ctrl_tb;
 
     parameter int EXPOSURE = 30;
     localparam int LINE_TICKS = EXPOSURE + 19;
-    localparam int DONE_TICK = 192;
+    localparam int DONE_TICK = 196;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       cmp = 1'b0;
-    logic       zero, rs, rd1, rd2, top, share, rst, pol, strobe, done;
+    logic       zero, rs, pre, rd1, rd2, top, share, rst, pol, strobe, done;
     logic [4:0] trim, dac;
 
     satcol_ctrl #(.EXPOSURE(EXPOSURE)) dut (.*);
@@ -41,38 +41,40 @@ module satcol_ctrl_tb;
         if (counting) tick <= tick + 1;
     end
 
-    logic [9:0] phase_bits;
-    assign phase_bits = {zero, rs, rd1, rd2, top, share, rst, pol, strobe, done};
+    logic [10:0] phase_bits;
+    assign phase_bits = {zero, rs, pre, rd1, rd2, top, share, rst, pol, strobe, done};
 
     // REFERENCE PHASE TABLE
-    function automatic bit [9:0] expected_phases(int at);
-        bit z, r, p1, p2, t, s, c, p, st, d;
+    function automatic bit [10:0] expected_phases(int at);
+        bit z, r, pc, p1, p2, t, s, c, p, st, d;
         int position;
         if (at < DONE_TICK + 1) begin
             z  = 1;
             r  = at >= 60;
-            p1 = at >= 62 && at < 82;
-            p2 = (at >= 61 && at < 70) || (at >= 83 && at < 94);
-            t  = at < 95;
-            c  = at < 96;
-            s  = at >= 97;
-            p  = at >= 146;
-            st = at >= 105 && at < 185 && (at - 105) % 8 == 7;
+            pc = (at >= 61 && at < 69) || (at >= 70 && at < 72);
+            p1 = at >= 73 && at < 85;
+            p2 = at >= 87 && at < 98;
+            t  = at < 99;
+            c  = at < 100;
+            s  = at >= 101;
+            p  = at >= 150;
+            st = at >= 109 && at < 189 && (at - 109) % 8 == 7;
             d  = at >= DONE_TICK;
         end else begin
-            position = (34 + at - (DONE_TICK + 1)) % LINE_TICKS;
-            z  = position >= 16 && position < 34;
-            r  = !(position == 32);
-            p1 = position >= 3 && position < 15;
-            p2 = position >= 17 && position < 28;
-            t  = position >= 2 && position < 29;
-            c  = position >= 1 && position < 30;
-            s  = position >= 31;
+            position = (36 + at - (DONE_TICK + 1)) % LINE_TICKS;
+            z  = position >= 18 && position < 36;
+            r  = !(position == 34);
+            pc = position >= 2 && position < 4;
+            p1 = position >= 5 && position < 17;
+            p2 = position >= 19 && position < 30;
+            t  = position >= 3 && position < 31;
+            c  = position >= 1 && position < 32;
+            s  = position >= 33;
             p  = 1;
             st = 0;
             d  = 1;
         end
-        return {z, r, p1, p2, t, s, c, p, st, d};
+        return {z, r, pc, p1, p2, t, s, c, p, st, d};
     endfunction
 
     function automatic int reference_code(real level, real shift);
@@ -92,14 +94,14 @@ module satcol_ctrl_tb;
         return best;
     endfunction
 
-    function automatic int changes(logic [9:0] later, logic [9:0] earlier);
+    function automatic int changes(logic [10:0] later, logic [10:0] earlier);
         int count = 0;
-        for (int i = 1; i < 10; i++) count += (later[i] !== earlier[i]);
+        for (int i = 1; i < 11; i++) count += (later[i] !== earlier[i]);
         return count;
     endfunction
 
     // CHECKS EACH TICK
-    logic [9:0] previous;
+    logic [10:0] previous;
     bit       check_phases = 1;
 
     always @(posedge clk) begin
@@ -138,7 +140,7 @@ module satcol_ctrl_tb;
             unknown_outputs++;
             $display("FAIL: unknown output in reset %b %b %b", phase_bits, trim, dac);
         end
-        if (phase_bits !== 10'b1000101000 || trim !== 5'd16 || dac !== 5'd16) begin
+        if (phase_bits !== 11'b10000101000 || trim !== 5'd16 || dac !== 5'd16) begin
             failures++;
             $display("FAIL: reset state %b trim %0d dac %0d", phase_bits, trim, dac);
         end
@@ -171,19 +173,19 @@ module satcol_ctrl_tb;
     task automatic measure_lines();
         int zero_off = -1, rd1_off = -1, share_off = -1, share_on = -1, line_start = -1;
         int exposure_ticks, window_ticks = -1, read_ticks = -1;
-        logic [9:0] last;
+        logic [10:0] last;
         last = phase_bits;
         while (tick < DONE_TICK + 1 + 2 * LINE_TICKS + 40) begin
             @(posedge clk);
             #2;
-            if (last[9] && !zero) zero_off = tick;
+            if (last[10] && !zero) zero_off = tick;
             if (last[7] && !rd1 && zero_off >= 0) rd1_off = tick;
             if (last[4] && !share) begin
                 if (share_on >= 0) begin
                     window_ticks = tick - (share_on + 8);
-                    if (window_ticks != EXPOSURE - 20) begin
+                    if (window_ticks != EXPOSURE - 22) begin
                         failures++;
-                        $display("FAIL: valid window %0d ticks, expected %0d", window_ticks, EXPOSURE - 20);
+                        $display("FAIL: valid window %0d ticks, expected %0d", window_ticks, EXPOSURE - 22);
                     end
                 end
                 if (line_start >= 0 && tick - line_start != LINE_TICKS) begin
@@ -193,7 +195,7 @@ module satcol_ctrl_tb;
                 line_start = tick;
             end
             if (!last[4] && share) share_on = tick;
-            if (share_on >= 0 && tick >= share_on + 8 && share && (rst || top || rd1 || rd2)) begin
+            if (share_on >= 0 && tick >= share_on + 8 && share && (rst || top || pre || rd1 || rd2)) begin
                 failures++;
                 $display("FAIL tick %0d: amplifier left the hold state inside the valid window", tick);
             end
@@ -207,7 +209,7 @@ module satcol_ctrl_tb;
             end
             if (line_start >= 0 && share_on > line_start) begin
                 read_ticks = share_on + 8 - line_start;
-                if (read_ticks > 40) begin
+                if (read_ticks != 41) begin
                     failures++;
                     $display("FAIL: read cycle %0d ticks to a settled output", read_ticks);
                 end

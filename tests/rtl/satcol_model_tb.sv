@@ -6,7 +6,7 @@ module satcol_model_tb;
 
     parameter int EXPOSURE = 30;
     localparam int LINE_TICKS = EXPOSURE + 19;
-    localparam int DONE_TICK  = 192;
+    localparam int DONE_TICK  = 196;
     localparam int DONE_LIMIT = 400;          // 40 us at 10 MHz
 
     logic       clk = 1'b0;
@@ -37,10 +37,11 @@ module satcol_model_tb;
     endtask
 
     // OUTPUTS
-    logic [9:0]  phase_bits;
-    logic [19:0] outputs;
-    assign phase_bits = {dut.zero, dut.rs, dut.rd1, dut.rd2, dut.top, dut.share, dut.rst, dut.pol,
-                         dut.strobe, done};
+    // The model leaves pre unconnected, so it is taken from the logic inside.
+    logic [10:0] phase_bits;
+    logic [20:0] outputs;
+    assign phase_bits = {dut.zero, dut.rs, dut.ctrl.pre, dut.rd1, dut.rd2, dut.top, dut.share, dut.rst,
+                         dut.pol, dut.strobe, done};
     assign outputs = {phase_bits, dut.dac, trim};
 
     // MODEL'S OWN TRANSFER
@@ -71,34 +72,36 @@ module satcol_model_tb;
     endfunction
 
     // REFERENCE PHASE TABLE
-    function automatic bit [9:0] expected_phases(int at);
-        bit z, r, p1, p2, t, s, c, p, st, d;
+    function automatic bit [10:0] expected_phases(int at);
+        bit z, r, pc, p1, p2, t, s, c, p, st, d;
         int position;
         if (at < DONE_TICK + 1) begin
             z  = 1;
             r  = at >= 60;
-            p1 = at >= 62 && at < 82;
-            p2 = (at >= 61 && at < 70) || (at >= 83 && at < 94);
-            t  = at < 95;
-            c  = at < 96;
-            s  = at >= 97;
-            p  = at >= 146;
-            st = at >= 105 && at < 185 && (at - 105) % 8 == 7;
+            pc = (at >= 61 && at < 69) || (at >= 70 && at < 72);
+            p1 = at >= 73 && at < 85;
+            p2 = at >= 87 && at < 98;
+            t  = at < 99;
+            c  = at < 100;
+            s  = at >= 101;
+            p  = at >= 150;
+            st = at >= 109 && at < 189 && (at - 109) % 8 == 7;
             d  = at >= DONE_TICK;
         end else begin
-            position = (34 + at - (DONE_TICK + 1)) % LINE_TICKS;
-            z  = position >= 16 && position < 34;
-            r  = !(position == 32);
-            p1 = position >= 3 && position < 15;
-            p2 = position >= 17 && position < 28;
-            t  = position >= 2 && position < 29;
-            c  = position >= 1 && position < 30;
-            s  = position >= 31;
+            position = (36 + at - (DONE_TICK + 1)) % LINE_TICKS;
+            z  = position >= 18 && position < 36;
+            r  = !(position == 34);
+            pc = position >= 2 && position < 4;
+            p1 = position >= 5 && position < 17;
+            p2 = position >= 19 && position < 30;
+            t  = position >= 3 && position < 31;
+            c  = position >= 1 && position < 32;
+            s  = position >= 33;
             p  = 1;
             st = 0;
             d  = 1;
         end
-        return {z, r, p1, p2, t, s, c, p, st, d};
+        return {z, r, pc, p1, p2, t, s, c, p, st, d};
     endfunction
 
     // UNKNOWN OUTPUTS
@@ -136,11 +139,11 @@ module satcol_model_tb;
     end
 
     // CHECKS EACH TICK
-    logic [9:0] previous;
+    logic [10:0] previous;
 
-    function automatic int changes(logic [9:0] later, logic [9:0] earlier);
+    function automatic int changes(logic [10:0] later, logic [10:0] earlier);
         int count = 0;
-        for (int i = 1; i < 10; i++) count += (later[i] !== earlier[i]);
+        for (int i = 1; i < 11; i++) count += (later[i] !== earlier[i]);
         return count;
     endfunction
 
@@ -168,7 +171,7 @@ module satcol_model_tb;
         counting = 0;
         tick = -1;
         #1;
-        if (phase_bits !== 10'b1000101000 || trim !== 5'd16 || dut.dac !== 5'd16)
+        if (phase_bits !== 11'b10000101000 || trim !== 5'd16 || dut.dac !== 5'd16)
             fail($sformatf("reset state %b trim %0d dac %0d", phase_bits, trim, dut.dac));
     endtask
 
@@ -219,12 +222,12 @@ module satcol_model_tb;
     // Edges are timed in ticks over two whole lines after done.
     task automatic measure_lines();
         int zero_off = -1, share_on = -1, line_start = -1, window_ticks = -1, read_ticks = -1, exposures = 0;
-        logic [9:0] last;
+        logic [10:0] last;
         last = phase_bits;
         while (tick < DONE_TICK + 1 + 2 * LINE_TICKS + 40) begin
             @(posedge clk);
             #2;
-            if (last[9] && !dut.zero) zero_off = tick;
+            if (last[10] && !dut.zero) zero_off = tick;
             if (last[7] && !dut.rd1 && zero_off >= 0) begin
                 if (tick - zero_off != EXPOSURE) fail($sformatf("exposure %0d ticks", tick - zero_off));
                 exposures++;
@@ -233,7 +236,7 @@ module satcol_model_tb;
             if (last[4] && !dut.share) begin
                 if (share_on >= 0) begin
                     window_ticks = tick - (share_on + 8);
-                    if (window_ticks != EXPOSURE - 20) fail($sformatf("valid window %0d ticks", window_ticks));
+                    if (window_ticks != EXPOSURE - 22) fail($sformatf("valid window %0d ticks", window_ticks));
                 end
                 if (line_start >= 0 && tick - line_start != LINE_TICKS)
                     fail($sformatf("line period %0d ticks", tick - line_start));
@@ -243,7 +246,7 @@ module satcol_model_tb;
                 share_on = tick;
                 if (line_start >= 0) begin
                     read_ticks = share_on + 8 - line_start;
-                    if (read_ticks > 40) fail($sformatf("read cycle %0d ticks to a settled output", read_ticks));
+                    if (read_ticks != 41) fail($sformatf("read cycle %0d ticks to a settled output", read_ticks));
                 end
             end
             last = phase_bits;
@@ -275,7 +278,7 @@ module satcol_model_tb;
         if (done !== 1'b0) fail("done high after a reset in the search");
         calibrate(expected);
 
-        wait (tick == DONE_TICK + 1 + LINE_TICKS - 34 + 5);
+        wait (tick == DONE_TICK + 1 + LINE_TICKS - 36 + 7);
         if (!dut.rd1) fail("reset in a read cycle missed RD1");
         assert_reset();
         if (done !== 1'b0) fail("done high after a reset in a read cycle");

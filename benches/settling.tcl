@@ -25,7 +25,9 @@ if {[catch {
 # CHANGES
 # The output must stay within 0.5 mV of the steady read's held value from the settle time until its
 # own hold ends.
-set count 0
+set expected [list bright_after_dark dark_after_bright na100_after_dark dark_after_na100 na1_after_dark \
+    na1_after_na100 pa10_after_bright]
+set names {}
 set failed 0
 foreach line $changes {
     if {[string match {\**} $line]} continue
@@ -34,7 +36,7 @@ foreach line $changes {
         fail "unreadable change line: $line"
     }
     lassign $line name start end reference
-    incr count
+    lappend names $name
 
     set windowTimes {}
     set windowValues {}
@@ -57,7 +59,7 @@ foreach line $changes {
     puts "${name}_us = [format %.4f [expr {1e6 * ($settled - $start)}]]"
     puts "settle_time_us = [format %.4f [expr {1e6 * ($settled - $start)}]]"
 }
-if {$count != 5} {
-    fail "$count changes in changes.txt, 5 expected"
+if {$names ne $expected} {
+    fail "changes.txt lists the changes $names, where $expected are expected"
 }
 exit $failed

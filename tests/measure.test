@@ -118,4 +118,90 @@ test gains-missing {a missing case file fails} -body {
     caseFile measure_missing.txt
 } -returnCodes error -match glob -result {*no such file*}
 
+# SETTLING POST SCRIPT
+# The bench's post script runs on a stand-in run folder: seven changes, each a 1 us decay from
+# 10 mV above 0.1 V within its own 10 us window, so each settles in 3.0 us.
+set root [file dirname [file dirname [file normalize [info script]]]]
+set changeNames {bright_after_dark dark_after_bright na100_after_dark dark_after_na100 na1_after_dark
+    na1_after_na100 pa10_after_bright}
+
+proc writeFile {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc settlingFolder {name {references {}} {names {}}} {
+    set folder [makeDirectory $name]
+    if {![llength $names]} {
+        set names $::changeNames
+    }
+    set rows {}
+    for {set index 0} {$index < 700} {incr index} {
+        set time [expr {$index * 1e-7}]
+        set phase [expr {$time - floor($time / 1e-5) * 1e-5}]
+        append rows [format "%.6e %.6e\n" $time [expr {0.1 + 0.01 * exp(-$phase / 1e-6)}]]
+    }
+    writeFile [file join $folder settling.txt] $rows
+    set lines "* change start_s end_s reference_v\n"
+    set index 0
+    foreach name $names {
+        set reference [expr {[llength $references] ? [lindex $references $index] : 0.1}]
+        append lines "$name [expr {$index * 1e-5}] [expr {($index + 1) * 1e-5 - 5e-9}] $reference\n"
+        incr index
+    }
+    writeFile [file join $folder changes.txt] $lines
+    return $folder
+}
+
+# Exit code and output of the post script on one folder
+proc settlingPost {folder} {
+    set here [pwd]
+    set saved [array get ::env SIGNOFF_DIR]
+    cd $::root
+    set ::env(SIGNOFF_DIR) $folder
+    set code [catch {exec tclsh [file join $::root benches settling.tcl] 2>@1} output]
+    cd $here
+    unset ::env(SIGNOFF_DIR)
+    array set ::env $saved
+    if {$code && [lindex $::errorCode 0] eq "CHILDSTATUS"} {
+        set code [lindex $::errorCode 2]
+    }
+    return [list $code $output]
+}
+
+test post-settled {seven settled changes give seven settle times} -body {
+    lassign [settlingPost [settlingFolder post_settled]] code output
+    list $code [regexp -all {settle_time_us = 3\.0000} $output]
+} -result {0 7}
+
+test post-never {a change that never settles fails} -body {
+    lassign [settlingPost [settlingFolder post_never {0.1 0.1 0.1 0.1 0.1 0.1 0.1006}]] code output
+    list $code [string match {*pa10_after_bright never settles*} $output]
+} -result {1 1}
+
+test post-missing {a missing output file fails} -body {
+    set folder [settlingFolder post_missing]
+    file delete [file join $folder settling.txt]
+    lindex [settlingPost $folder] 0
+} -result 1
+
+test post-garbled {a garbled output file fails} -body {
+    set folder [settlingFolder post_garbled]
+    writeFile [file join $folder settling.txt] "0 0.1\n1e-7 abc\n"
+    lassign [settlingPost $folder] code output
+    list $code [string match {*garbled*} $output]
+} -result {1 1}
+
+test post-garbled-change {a change line that is not a number fails} -body {
+    set folder [settlingFolder post_garbled_change {0.1 0.1 x}]
+    lassign [settlingPost $folder] code output
+    list $code [string match {*unreadable change line*} $output]
+} -result {1 1}
+
+test post-changes-short {a run with a change missing fails} -body {
+    lassign [settlingPost [settlingFolder post_short {} [lrange $changeNames 0 5]]] code output
+    list $code [string match {*where bright_after_dark * are expected*} $output]
+} -result {1 1}
+
 cleanupTests

@@ -65,7 +65,7 @@ vrst rst 0 0
 vrstb rst_b 0 {vdd}
 vcol col 0 {0.55*vdd}
 xfeedback xp xn outp outn rst rst_b vdd 0 feedback
-xhold col xp xn vcmi vdd 0 vdd 0 rst rst_b 0 vdd vdd 0 sample_hold
+xhold col xp xn vcmi col 0 vdd vdd 0 vdd 0 rst rst_b 0 vdd vdd 0 sample_hold
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xp)={0.3*vdd} v(xn)={0.3*vdd}
 
 * At the default relative tolerance of 1e-3 each node may stop 0.9 mV from its solution: Newton's
@@ -303,10 +303,24 @@ if {[catch {
     exit 1
 }
 
+# DARK RD1 TERM
+# The sample's first dark read after a full exposure against calibration's zero-held read, each
+# through the real phase driver from kit buffers, with the whole readout behind the plates.
+set deck "* dark read against calibration's read
+$includes
+.include [file join $root spice readout.spice]
+.include [file join $root benches dark_read.spice]
+.end"
+if {[catch {trim::dark_read [spice::run $folder dark_read $deck]} dark]} {
+    puts stderr "trim: dark read: $dark"
+    exit 1
+}
+
 # SEARCH ON THE MODEL
 # The sample's own calibration comes first, and the rows take it. make miss-rates asks for more of
 # them with fresh noise, all from the sample's seed, and counts the kept codes two from the best and
-# the draws above the specification's 2.5 mV, each judged on the transfer as a read sees it.
+# the draws above the specification's 2.5 mV. Each kept code is judged on the transfer as a read
+# sees it, which is calibration's plus the dark RD1 term.
 set draws [expr {[llength $argv] ? [lindex $argv 0] : 1}]
 if {![string is integer -strict $draws] || $draws < 1} {
     puts stderr "trim: the number of calibrations must be a positive integer, got $draws"
@@ -317,7 +331,7 @@ if {[catch {
     set parameters [trim::parameters $offsets [list 0 $reset(0) 16 $reset(16) 31 $reset(31)] $thresholds $noise]
     set output [trim::model $root $folder $parameters $env(SIGNOFF_SEED) $draws]
     set runs [trim::calibrations $output $draws]
-    set search [trim::draw_figures [trim::as_read $offsets $reset(16)] $runs 2.5]
+    set search [trim::draw_figures [trim::as_read $offsets $reset(16)] $runs 2.5 [dict get $dark dark_rd1_term_mv]]
 } message]} {
     puts stderr "trim: model: $message"
     exit 1
@@ -335,6 +349,12 @@ puts "reset_term_per_code_mv = [format %.5f [expr {($reset(0) - $reset(31)) / 31
 puts "t_int_ns = [format %.4g [expr {$t_int * 1e9}]]"
 foreach name {comparator_noise ota_noise sampled_noise} {
     puts "${name}_mv = [format %.4f [set $name]]"
+}
+foreach name {column_rd1_held_mv column_rd1_read_mv plate_step_mv anode_rd1_start_mv} {
+    puts "$name = [dict get $dark $name]"
+}
+foreach name {dark_rd1_term_mv anode_rd1_peak_mv} {
+    puts "$name = [format %.5f [dict get $dark $name]]"
 }
 foreach name {code_straight code_crossed kept_code residual_mv} {
     puts "$name = [dict get $search $name]"

@@ -24,7 +24,8 @@ foreach corner {tt ss_cold ss_hot ff_hot} {
         puts stderr "miss_rates: $corner: $totals"
         exit 1
     }
-    puts [format "%-8s %2d samples, %6d calibrations, two codes from the best %.2f%%, above 2.5 mV %.3f%%, worst %.3f mV" \
+    puts [format "%-8s %2d samples, %6d calibrations, two codes from the best %.2f%%, above 2.5 mV %.3f%%, worst %.3f mV, dark RD1 term %.3f to %.3f mV" \
         $corner [dict get $totals samples] [dict get $totals draws] [dict get $totals two_code_miss_percent] \
-        [dict get $totals over_limit_percent] [dict get $totals worst_residual_mv]]
+        [dict get $totals over_limit_percent] [dict get $totals worst_residual_mv] \
+        [dict get $totals lowest_dark_rd1_term_mv] [dict get $totals highest_dark_rd1_term_mv]]
 }

@@ -170,14 +170,59 @@ proc trim::calibrations {output count} {
     return $runs
 }
 
+# DARK RD1 TERM
+# output is what the dark read deck printed. The term is the column's change over RD1 in the
+# released read less its change in calibration's zero-held read, referred to the output at the
+# read's gain from column to output, C_S/C_F = 1. A column that ends RD1 higher gives a larger
+# outp - outn: at ff_hot a current into the column that lifted it 22.4 mV at the end of RD1 lifted
+# outp - outn by 22.4 mV 8 ticks into amplify, and the model bench's reads gave 0.9994 at tt. The
+# OTA's finite gain takes at most a few percent off, a few microvolts of the term. The anode's peak
+# is its largest excursion over RD1 from its level at the start, with its sign.
+namespace eval trim {
+    variable readGain 1.0
+}
+
+proc trim::finite {value} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value
+}
+
+proc trim::dark_read {output} {
+    variable readGain
+    set figures [dict create]
+    foreach name {column_rd1_held_mv column_rd1_read_mv plate_step_mv
+                  anode_rd1_start_mv anode_rd1_max_mv anode_rd1_min_mv} {
+        set found [regexp -all -line -inline "^$name = (\\S+)\\s*\$" $output]
+        if {![llength $found]} {
+            error "dark read printed no $name"
+        }
+        set value [lindex $found end]
+        if {![trim::finite $value]} {
+            error "dark read's $name $value is not a number"
+        }
+        dict set figures $name $value
+    }
+    dict with figures {
+        set term [expr {$readGain * ($column_rd1_read_mv - $column_rd1_held_mv)}]
+        set rise [expr {$anode_rd1_max_mv - $anode_rd1_start_mv}]
+        set fall [expr {$anode_rd1_min_mv - $anode_rd1_start_mv}]
+    }
+    dict set figures dark_rd1_term_mv $term
+    dict set figures anode_rd1_peak_mv [expr {abs($rise) >= abs($fall) ? $rise : $fall}]
+    return $figures
+}
+
 # KEPT CODES AGAINST THE BEST
-# seen is the transfer as a read sees it, in mV. The first calibration is the sample's own. Every
-# calibration's residual is the offset of its kept code, which a later read sees without the noise
-# of the calibration read. limit is the residual that a column must not exceed.
-proc trim::draw_figures {seen runs limit} {
+# seen is the transfer as calibration sees it, in mV, and dark_term the dark RD1 term, which every
+# read adds and calibration never sees. The search aims at the best code of seen, and a later read
+# sees the kept code's offset plus the term, without the noise of the calibration read. The first
+# calibration is the sample's own, and limit is the residual that a column must not exceed.
+proc trim::draw_figures {seen runs limit dark_term} {
     trim::check $seen
     if {![llength $runs]} {
         error "no calibrations to judge"
+    }
+    if {![trim::finite $dark_term]} {
+        error "dark RD1 term $dark_term is not a number"
     }
     set best [trim::best $seen]
     set misses 0
@@ -185,7 +230,7 @@ proc trim::draw_figures {seen runs limit} {
     set worst 0.0
     foreach run $runs {
         set kept [lindex $run 2]
-        set residual [expr {abs([lindex $seen $kept])}]
+        set residual [expr {abs([lindex $seen $kept] + $dark_term)}]
         if {abs($kept - $best) >= 2} {
             incr misses
         }
@@ -200,7 +245,7 @@ proc trim::draw_figures {seen runs limit} {
         code_straight $straight \
         code_crossed $crossed \
         kept_code $kept \
-        residual_mv [expr {abs([lindex $seen $kept])}] \
+        residual_mv [expr {abs([lindex $seen $kept] + $dark_term)}] \
         draws $draws \
         two_code_misses $misses \
         two_code_miss_percent [expr {100.0 * $misses / $draws}] \
@@ -211,21 +256,29 @@ proc trim::draw_figures {seen runs limit} {
 
 # MISS RATES OVER A CORNER
 # outputs holds one trim bench output a sample, each with its draws. Returns the calibrations, the
-# two-code misses and the draws above the limit summed over the samples, and the worst residual.
+# two-code misses and the draws above the limit summed over the samples, the worst residual, and
+# the range of the dark RD1 term that every residual carries.
 proc trim::miss_rates {outputs} {
     if {![llength $outputs]} {
         error "no trim outputs to count"
     }
     set totals [dict create draws 0 two_code_misses 0 over_limit_draws 0 worst_residual_mv 0.0]
+    set terms {}
     foreach output $outputs {
-        foreach name {draws two_code_misses over_limit_draws worst_residual_mv} {
-            if {![regexp -line "^$name = (\\S+)\\s*$" $output -> value] || ![string is double -strict $value]} {
+        foreach name {draws two_code_misses over_limit_draws worst_residual_mv dark_rd1_term_mv} {
+            if {![regexp -line "^$name = (\\S+)\\s*$" $output -> value] || ![trim::finite $value]} {
                 error "trim output without a number for $name"
             }
-            if {$name eq "worst_residual_mv"} {
-                dict set totals $name [expr {max([dict get $totals $name], $value)}]
-            } else {
-                dict incr totals $name $value
+            switch $name {
+                worst_residual_mv {
+                    dict set totals $name [expr {max([dict get $totals $name], $value)}]
+                }
+                dark_rd1_term_mv {
+                    lappend terms $value
+                }
+                default {
+                    dict incr totals $name $value
+                }
             }
         }
     }
@@ -233,5 +286,7 @@ proc trim::miss_rates {outputs} {
     dict set totals samples [llength $outputs]
     dict set totals two_code_miss_percent [expr {100.0 * [dict get $totals two_code_misses] / $draws}]
     dict set totals over_limit_percent [expr {100.0 * [dict get $totals over_limit_draws] / $draws}]
+    dict set totals lowest_dark_rd1_term_mv [tcl::mathfunc::min {*}$terms]
+    dict set totals highest_dark_rd1_term_mv [tcl::mathfunc::max {*}$terms]
     return $totals
 }

@@ -155,24 +155,81 @@ test calibrations-order {a calibration out of order fails} -body {
 # KEPT CODES AGAINST THE BEST
 # Crossing at 18.01 with a 1.2 mV LSB: code 16 is 2.412 mV off, code 20 2.388 mV and code 21 3.588 mV
 test draws-misses {two-code misses, residuals over the limit and the worst residual} -body {
-    set figures [trim::draw_figures [line 18.01 1.2] {{17 19 18} {15 17 16} {19 21 20} {20 22 21}} 2.5]
+    set figures [trim::draw_figures [line 18.01 1.2] {{17 19 18} {15 17 16} {19 21 20} {20 22 21}} 2.5 0.0]
     list [dict get $figures kept_code] [format %.3f [dict get $figures residual_mv]] \
         [dict get $figures two_code_misses] [format %.1f [dict get $figures two_code_miss_percent]] \
         [dict get $figures over_limit_draws] [format %.3f [dict get $figures worst_residual_mv]]
 } -result {18 0.012 3 75.0 1 3.588}
 
 test draws-worst-order {the worst residual is found in either order} -body {
-    list [format %.3f [dict get [trim::draw_figures [line 18.01 1.2] {{17 19 18} {20 22 21} {15 17 16}} 2.5] worst_residual_mv]] \
-        [format %.3f [dict get [trim::draw_figures [line 18.01 1.2] {{15 17 16} {20 22 21} {17 19 18}} 2.5] worst_residual_mv]]
+    list [format %.3f [dict get [trim::draw_figures [line 18.01 1.2] {{17 19 18} {20 22 21} {15 17 16}} 2.5 0.0] worst_residual_mv]] \
+        [format %.3f [dict get [trim::draw_figures [line 18.01 1.2] {{15 17 16} {20 22 21} {17 19 18}} 2.5 0.0] worst_residual_mv]]
 } -result {3.588 3.588}
 
 test draws-one-code {a one-code miss is not a two-code miss} -body {
-    dict get [trim::draw_figures [line 18.01 1.2] {{17 19 18} {16 18 17} {18 20 19}} 2.5] two_code_misses
+    dict get [trim::draw_figures [line 18.01 1.2] {{17 19 18} {16 18 17} {18 20 19}} 2.5 0.0] two_code_misses
 } -result 0
 
 test draws-empty {no calibrations fail} -body {
-    trim::draw_figures [line 18.01 1.2] {} 2.5
+    trim::draw_figures [line 18.01 1.2] {} 2.5 0.0
 } -returnCodes error -match glob -result {*no calibrations*}
+
+# DARK RD1 TERM
+test dark-read-known {the term is the released read's change less the held read's, and the peak keeps its sign} -body {
+    set dark [trim::dark_read [case_text trim_dark_read.txt]]
+    list [format %.4f [dict get $dark dark_rd1_term_mv]] [format %.6f [dict get $dark anode_rd1_peak_mv]] \
+        [dict get $dark plate_step_mv]
+} -result {0.1553 -1.359533 15.0133}
+
+test dark-read-negative {a released read that ends RD1 lower gives a negative term} -body {
+    set text [string map {"column_rd1_read_mv = -3.3859" "column_rd1_read_mv = -3.9021"} [case_text trim_dark_read.txt]]
+    format %.4f [dict get [trim::dark_read $text] dark_rd1_term_mv]
+} -result -0.3609
+
+test dark-read-rising-peak {an anode that rises further than it falls gives a positive peak} -body {
+    set text [string map {"anode_rd1_max_mv = 0.952688" "anode_rd1_max_mv = 2.5"} [case_text trim_dark_read.txt]]
+    format %.6f [dict get [trim::dark_read $text] anode_rd1_peak_mv]
+} -result 1.547429
+
+test dark-read-missing {a dark read without the held read's change fails} -body {
+    trim::dark_read [string map {"column_rd1_held_mv = -3.5412" ""} [case_text trim_dark_read.txt]]
+} -returnCodes error -result {dark read printed no column_rd1_held_mv}
+
+test dark-read-garbled {a dark read with a figure that is not a number fails} -body {
+    trim::dark_read [string map {"anode_rd1_min_mv = -0.406962" "anode_rd1_min_mv = -0.40.6962"} [case_text trim_dark_read.txt]]
+} -returnCodes error -match glob -result {*anode_rd1_min_mv -0.40.6962 is not a number}
+
+test dark-read-nan {a figure of nan fails} -body {
+    trim::dark_read [string map {"column_rd1_read_mv = -3.3859" "column_rd1_read_mv = nan"} [case_text trim_dark_read.txt]]
+} -returnCodes error -match glob -result {*column_rd1_read_mv nan is not a number}
+
+test dark-read-empty {an empty run output fails} -body {
+    trim::dark_read ""
+} -returnCodes error -match glob -result {dark read printed no *}
+
+# Crossing at 18.01 with a 1.2 mV LSB: code 18 is 0.012 mV off and code 16 2.412 mV
+test draws-dark-term {the kept code is judged with the term of either sign} -body {
+    set runs {{17 19 18} {15 17 16}}
+    set plus [trim::draw_figures [line 18.01 1.2] $runs 2.5 0.2]
+    set minus [trim::draw_figures [line 18.01 1.2] $runs 2.5 -0.2]
+    list [format %.3f [dict get $plus residual_mv]] [dict get $plus over_limit_draws] \
+        [format %.3f [dict get $plus worst_residual_mv]] \
+        [format %.3f [dict get $minus residual_mv]] [dict get $minus over_limit_draws] \
+        [format %.3f [dict get $minus worst_residual_mv]]
+} -result {0.212 1 2.612 0.188 0 2.212}
+
+test draws-dark-term-search {the term moves the residual but not the code that the search aims at} -body {
+    set figures [trim::draw_figures [line 18.01 1.2] {{17 19 18} {19 21 20}} 2.5 -1.0]
+    list [dict get $figures two_code_misses] [format %.3f [dict get $figures residual_mv]]
+} -result {1 0.988}
+
+test draws-dark-term-garbled {a dark term that is not a number is refused} -body {
+    trim::draw_figures [line 18.01 1.2] {{17 19 18}} 2.5 abc
+} -returnCodes error -match glob -result {*dark RD1 term abc*}
+
+test draws-dark-term-missing {an empty dark term is refused} -body {
+    trim::draw_figures [line 18.01 1.2] {{17 19 18}} 2.5 {}
+} -returnCodes error -match glob -result {*dark RD1 term*}
 
 # SEARCH ON THE MODEL
 # The logic and the model run with the noise off, so every code is known from the transfer.
@@ -233,12 +290,18 @@ test model-missing-parameter {a parameter file without the noise stops the model
 
 # MISS RATES
 test miss-rates-sum {the rates count every calibration of every sample, and the worst is kept} -body {
-    set first [case_text trim_miss_rates.txt]
-    set second [string map {"two_code_misses = 7" "two_code_misses = 3" "worst_residual_mv = 2.61" "worst_residual_mv = 1.90"} $first]
+    set first "[case_text trim_miss_rates.txt]dark_rd1_term_mv = 0.15780\n"
+    set second [string map {"two_code_misses = 7" "two_code_misses = 3" "worst_residual_mv = 2.61" "worst_residual_mv = 1.90"
+        "dark_rd1_term_mv = 0.15780" "dark_rd1_term_mv = -0.02310"} $first]
     set rates [trim::miss_rates [list $first $second]]
     list [dict get $rates samples] [dict get $rates draws] [format %.2f [dict get $rates two_code_miss_percent]] \
-        [format %.3f [dict get $rates over_limit_percent]] [dict get $rates worst_residual_mv]
-} -result {2 2000 0.50 0.100 2.61}
+        [format %.3f [dict get $rates over_limit_percent]] [dict get $rates worst_residual_mv] \
+        [dict get $rates lowest_dark_rd1_term_mv] [dict get $rates highest_dark_rd1_term_mv]
+} -result {2 2000 0.50 0.100 2.61 -0.02310 0.15780}
+
+test miss-rates-dark-term {an output without the dark RD1 term fails} -body {
+    trim::miss_rates [list [case_text trim_miss_rates.txt]]
+} -returnCodes error -result {trim output without a number for dark_rd1_term_mv}
 
 test miss-rates-missing {an output without its draw counts fails} -body {
     trim::miss_rates [list "residual_mv = 0.012\ndraws = 1"]

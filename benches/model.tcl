@@ -37,10 +37,16 @@ if {[catch {
 
     set capLevels {}
     set capValues {}
+    set settledLevels {}
+    set settledValues {}
     foreach line [split $output \n] {
         if {[regexp {^anode_cap (\S+) (\S+)\s*$} $line -> level farad]} {
             lappend capLevels $level
             lappend capValues $farad
+        }
+        if {[regexp {^settled_cap (\S+) (\S+)\s*$} $line -> level farad]} {
+            lappend settledLevels $level
+            lappend settledValues $farad
         }
     }
     model::pairs $capLevels $capValues "capacitance levels" capacitances 2
@@ -57,7 +63,7 @@ if {[catch {
 # common-mode resistors load the OTA's outputs where C_F does not.
 if {[catch {
     set output [spice::run $folder model_amplifier \
-        [model::read_deck $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vdd 21 {0 20e-9 4.4e-6}]]
+        [model::read_deck $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vdd 23 {0 20e-9 4.4e-6}]]
     set amplifierInput {}
     set amplifierOutput {}
     foreach row [model::lines $output 3] {
@@ -66,6 +72,33 @@ if {[catch {
         lappend amplifierOutput [expr {1e-3 * $millivolts}]
     }
     lassign [model::amplifier_table $amplifierInput $amplifierOutput] outputOffset amplifierInput amplifierShifted
+} message]} {
+    fail $message
+}
+
+# RD1 TERM
+# The column's step at RD1 onto the precharged plate kicks the anode through the follower's gate,
+# and a dim anode is still recovering when RD1 ends. Each light lights a pair of short lines, flashed
+# to the level of a 1 ms exposure: a held line, whose RD1 starts from the precharge, then a tracked
+# line, whose C1 starts RD1 at the held line's column. The term is the held line's column at the
+# end of RD1 less the tracked line's, against the tracked line's anode there. The flashes are sized
+# on the settled capacitance, because with the 1 MHz table they landed about 3% high.
+set termCurrents {1e-11 1e-10 3e-10 1e-9 3e-9 1e-8 1e-7}
+set termExposure 35
+if {[catch {
+    set law [model::anode_law $diode $celsius $settledLevels $settledValues]
+    set flashes [model::flashes $law $termCurrents 1e-3]
+    set output [spice::run $folder model_term [model::term_deck $root $env(SIGNOFF_HEADER) \
+        $env(SIGNOFF_NETLIST) $vdd $termExposure $termCurrents $flashes]]
+    set termRows [model::term_reads $output [llength $termCurrents]]
+    set termLevels {}
+    set termValues {}
+    foreach row $termRows {
+        lassign $row term - level
+        lappend termLevels $level
+        lappend termValues $term
+    }
+    lassign [model::sorted_table $termLevels $termValues "RD1 term levels" "RD1 terms"] termTableLevels termTableValues
 } message]} {
     fail $message
 }
@@ -81,10 +114,12 @@ set parameters [dict create \
 set parameters [dict merge $parameters \
     [model::table_values anode_cap_v $capLevels] [model::table_values anode_cap_f $capValues] \
     [model::table_values follower_anode $followerAnode] [model::table_values follower_column $followerColumn] \
-    [model::table_values amplifier_input $amplifierInput] [model::table_values amplifier_output $amplifierShifted]]
+    [model::table_values amplifier_input $amplifierInput] [model::table_values amplifier_output $amplifierShifted] \
+    [model::table_values rd1_term_anode $termTableLevels] [model::table_values rd1_term_v $termTableValues]]
 dict set parameters anode_cap_count [llength $capLevels]
 dict set parameters follower_count [llength $followerAnode]
 dict set parameters amplifier_count [llength $amplifierInput]
+dict set parameters rd1_term_count [llength $termTableLevels]
 set handle [open [file join $folder model_parameters.txt] w]
 puts -nonewline $handle [model::parameter_text $parameters]
 close $handle
@@ -149,6 +184,13 @@ puts "zero_ohm = [format %.1f $zeroOhm]"
 puts "output_offset_mv = [format %.4f [expr {1e3 * $outputOffset}]]"
 foreach input $amplifierInput output $amplifierShifted {
     puts "amplifier: [format %.5f $input] V in, [format %.5f $output] V out less the offset"
+}
+foreach current $termCurrents flash $flashes row $termRows {
+    lassign $row value held level
+    set target [model::exposure_level $law $current 1e-3]
+    puts "rd1_term: [format %.3g $current] A, flash [format %.4g $flash] A, anode [format %.5f $level] V\
+        (1 ms level [format %.5f $target] V), held line's anode [format %+.3f [expr {1e3 * ($held - $level)}]] mV,\
+        term [format %.4f [expr {1e3 * $value}]] mV"
 }
 puts "worst_current_a = $where"
 puts "agreement_mv = [format %.4f $worst]"

@@ -41,11 +41,16 @@ dc vanode 0 0.8 0.025
 wrdata model_follower.txt v(col)
 
 * ANODE CAPACITANCE
-* From the current into a 1 V AC source at 1 MHz, at each bias level of the follower table.
+* From the current into a 1 V AC source, at each bias level of the follower table. The model takes
+* it at 1 MHz. At 100 kHz the column has settled on the follower, which leaves 0.7 fF (3%) less,
+* and the flashes of the RD1 term's lines charge the anode along that value.
 foreach level 0 0.025 0.05 0.075 0.1 0.125 0.15 0.175 0.2 0.225 0.25 0.275 0.3 0.325 0.35 0.375 0.4 0.425 0.45 0.475 0.5 0.525 0.55 0.575 0.6 0.625 0.65 0.675 0.7 0.725 0.75 0.775 0.8
   alter vanode dc = $level
   ac lin 1 1e6 1e6
   let farad = -imag(i(vanode)) / (2 * pi * 1e6)
   echo "anode_cap $level $&farad"
+  ac lin 1 1e5 1e5
+  let farad = -imag(i(vanode)) / (2 * pi * 1e5)
+  echo "settled_cap $level $&farad"
 end
 .endc

@@ -18,6 +18,9 @@ module satcol_read_chain (
     int  amplifier_count;
     real amplifier_input [TABLE];             // column difference, RD1 minus RD2
     real amplifier_output [TABLE];            // less the output at zero input
+    int  term_count;
+    real term_anode [TABLE];                  // RD1 anode level
+    real term_column [TABLE];                 // column volts added at that level
     logic loaded = 1'b0;
 
     // TABLE LOOK-UP
@@ -38,15 +41,33 @@ module satcol_read_chain (
             * (volts - amplifier_input[k]) / (amplifier_input[k + 1] - amplifier_input[k]);
     endfunction
 
+    // RD1 TERM
+    // The column's step onto the precharged C1 at RD1 kicks the anode through the follower's gate,
+    // and from about 0.1 to 5 nA the anode has not recovered when RD1 ends. Linear between entries
+    // and held at the end entries outside the table, where the term fades.
+    function automatic real rd1_term(input real volts);
+        int k;
+        if (volts <= term_anode[0]) return term_column[0];
+        if (volts >= term_anode[term_count - 1]) return term_column[term_count - 1];
+        k = 0;
+        while (volts > term_anode[k + 1]) k++;
+        return term_column[k] + (term_column[k + 1] - term_column[k])
+            * (volts - term_anode[k]) / (term_anode[k + 1] - term_anode[k]);
+    endfunction
+
     // PARAMETERS
     initial begin
         follower_count  = int'(get("follower_count"));
         amplifier_count = int'(get("amplifier_count"));
+        term_count      = int'(get("rd1_term_count"));
         if (follower_count < 2 || follower_count > TABLE) begin
             $fatal(1, "read chain: %0d follower entries", follower_count);
         end
         if (amplifier_count < 2 || amplifier_count > TABLE) begin
             $fatal(1, "read chain: %0d amplifier entries", amplifier_count);
+        end
+        if (term_count < 2 || term_count > TABLE) begin
+            $fatal(1, "read chain: %0d RD1 term entries", term_count);
         end
         for (int k = 0; k < follower_count; k++) begin
             follower_anode[k]  = entry("follower_anode", k);
@@ -56,12 +77,18 @@ module satcol_read_chain (
             amplifier_input[k]  = entry("amplifier_input", k);
             amplifier_output[k] = entry("amplifier_output", k);
         end
+        for (int k = 0; k < term_count; k++) begin
+            term_anode[k]  = entry("rd1_term_anode", k);
+            term_column[k] = entry("rd1_term_v", k);
+        end
         loaded = 1'b1;
     end
 
     // TRANSFER
+    // RD1 column from the follower plus the RD1 term, less the RD2 column, through the amplifier
     always @(anode_rd1, anode_rd2, loaded) begin
-        difference = loaded ? amplifier(follower(anode_rd1) - follower(anode_rd2)) : 0.0;
+        difference = loaded
+            ? amplifier(follower(anode_rd1) + rd1_term(anode_rd1) - follower(anode_rd2)) : 0.0;
     end
 
 endmodule

@@ -1,11 +1,11 @@
 * TIMING
 * Line A is calibration's read, with zero held and the plates on the level from the operating point
-* on, as after calibration's first precharge, and then its read's own precharge, RD1 and RD2 at the
+* on, as after calibration's first precharge, 41 ticks low as in calibration, and then its read's own precharge, RD1 and RD2 at the
 * line's positions. Its top, rst and share phases leave the plates on the share level, zero is
 * released at position 36, and line B is the next read after a full exposure. Positions follow the
 * read-cycle table of the phase timing note.
 .param tick=100n edge=0.2n exposure=10000
-.param held={tick} read={held+(exposure+19)*tick}
+.param held={42*tick} read={held+(exposure+19)*tick}
 .func at(line, position) {line+position*tick}
 .csparam tick={tick} held={held} read={read}
 
@@ -49,7 +49,7 @@ vt0 t0_l 0 0
 * LOGIC OUTPUTS
 * Each phase reaches the phase driver through a kit buffer, as from the logic.
 vzero zero_drive 0 pwl(0 {vdd} {at(held,36)} {vdd} {at(held,36)+edge} 0)
-vpre pre_drive 0 pwl(0 {vdd} {at(held,1)} {vdd} {at(held,1)+edge} 0
+vpre pre_drive 0 pwl(0 {vdd} {at(held,-39)} {vdd} {at(held,-39)+edge} 0
 + {at(held,2)} 0 {at(held,2)+edge} {vdd} {at(held,4)} {vdd} {at(held,4)+edge} 0
 + {at(read,2)} 0 {at(read,2)+edge} {vdd} {at(read,4)} {vdd} {at(read,4)+edge} 0)
 vrd1 rd1_drive 0 pwl(0 0 {at(held,5)} 0 {at(held,5)+edge} {vdd} {at(held,17)} {vdd} {at(held,17)+edge} 0

@@ -80,10 +80,10 @@ Calibration
 Tick              Change                          Purpose
 ================  ==============================  ==========================================
 reset             zero, top, rst high, trim 16    all other outputs low, done low
-0 to 59           (none)                          references and common mode settle
+0 to 20           (none)                          references and common mode settle to tick 59
+21                pre high                        both bottom plates from power-up to level
+29                pre low
 60                rs high                         row selected for the dark read
-61                pre high                        both bottom plates from power-up to level
-69                pre low
 70                pre high                        the read's own precharge, position 2
 72                pre low
 73                rd1 high                        RD1 with zero held (12 ticks)
@@ -110,7 +110,9 @@ phase. The pol change waits one tick after the strobe falls so that the two neve
 The calibration read must see the same offset as a normal read. After power-up both bottom
 plates start from their power-up state rather than from a line's level, and a sample taken from
 there kicked V_CMI by tens of millivolts (22 mV of false offset at tt in the first whole-circuit
-run). The first precharge (ticks 61 to 69) therefore brings both plates to the level. From tick
+run). The first precharge (ticks 21 to 29) therefore brings both plates to the level, well before
+the read, because the level source's gate recovers from its enable edges over about 2 us. A first
+precharge that ended one tick before the read's own moved the read gap at ff_hot by about 0.1 mV. From tick
 70 on, the dark read runs the read cycle's own phases at tick 68 plus the
 position, with the same two-tick precharge, 12-tick RD1 and 11-tick RD2 as a line, so V_CMI has
 settled exactly as far at both sampling edges as in a line. Position 18 (tick 86) closes zero in
@@ -149,7 +151,7 @@ of the supply budget.
      - the ten decision ticks, the last of which keeps the code
    * - phases
      - zero, rs, pre, rd1, rd2, top, share, rst, dac
-     - ticks 60 to 101 and the decisions in calibration, positions 0 to 36 of a line
+     - ticks 21 to 101 and the decisions in calibration, positions 0 to 36 of a line
    * - position
      - position
      - every tick after done, and the done tick

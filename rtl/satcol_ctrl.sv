@@ -50,8 +50,11 @@ module satcol_ctrl #(
     // V_CMI through C_F between the two sampling edges (about 20 mV of false offset at tt).
     localparam int SETTLE         = 60;
     localparam int TICK_RS        = SETTLE;
-    localparam int TICK_LEVEL_ON  = SETTLE + 1;   // both plates from power-up to the dark level
-    localparam int TICK_LEVEL_OFF = SETTLE + 9;
+    // The first precharge brings both plates from power-up to the dark level well before the read,
+    // because the level source's gate recovers from its enable edges over about 2 us, and the read's
+    // own precharge must find it as a line does, after a long idle stretch.
+    localparam int TICK_LEVEL_ON  = 21;
+    localparam int TICK_LEVEL_OFF = 29;
     // The dark read then runs a line's phases from its precharge on, at READ_ORIGIN plus the
     // position, so V_CMI has settled exactly as far at both sampling edges as in a line.
     localparam int READ_ORIGIN    = SETTLE + 8;
@@ -123,7 +126,7 @@ module satcol_ctrl #(
     logic dark_read;
     logic calibration_clk, search_clk, phase_clk, position_clk;
 
-    assign dark_read = (tick >= TICK_RS) && (tick <= TICK_SHARE);
+    assign dark_read = (tick >= TICK_LEVEL_ON) && (tick <= TICK_SHARE);
 
     OPENROAD_CLKGATE calibration_gate (.CK(clk), .E(calibrating), .GCK(calibration_clk));
     OPENROAD_CLKGATE search_gate (.CK(clk), .E(calibrating && decide), .GCK(search_clk));

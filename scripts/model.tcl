@@ -155,7 +155,7 @@ proc model::read_phases {exposure kinds} {
     variable firstRelease
     set count [llength $kinds]
     set zero [list $firstRelease 0]
-    set pre {51 1 59 0 60 1 62 0}
+    set pre {11 1 19 0 60 1 62 0}
     set rd1 {63 1 75 0}
     set rd2 {77 1 88 0}
     set top {89 0}

@@ -78,7 +78,7 @@ module satcol_model_tb;
         if (at < DONE_TICK + 1) begin
             z  = 1;
             r  = at >= 60;
-            pc = (at >= 61 && at < 69) || (at >= 70 && at < 72);
+            pc = (at >= 21 && at < 29) || (at >= 70 && at < 72);
             p1 = at >= 73 && at < 85;
             p2 = at >= 87 && at < 98;
             t  = at < 99;

@@ -24,8 +24,9 @@ export FAST_LIB_FILES = $(SATCOL_LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # FLOORPLAN AND REPAIR
 # At 30% the four clock gates' trees left two met3 spacing violations that detailed routing
-# kept for twenty iterations, so the core is given more room.
-export CORE_UTILIZATION  = 20
+# kept for twenty iterations, and with the precharge's register at 20% one met3 short and then six
+# violations stayed for over fifty, so the core is given more room.
+export CORE_UTILIZATION  = 15
 export PLACE_DENSITY     = 0.60
 export HOLD_SLACK_MARGIN = 0.1
 

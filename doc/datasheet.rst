@@ -40,48 +40,48 @@ output load                 0.5 pF on each output
 Timing
 ------
 
-The logic runs lines of ``EXPOSURE + 19`` ticks, 10,019 ticks (1.0019 ms) by default. A read cycle takes 39 ticks (3.9 us) from the end of the previous output to a settled output, and the output is then valid for ``EXPOSURE - 20`` ticks (9,980 ticks by default). Calibration ends with done rising 192 ticks (19.2 us) after reset release, and the first exposure starts on the next tick. The phase tables are in doc/timing.rst.
+The logic runs lines of ``EXPOSURE + 19`` ticks, 10,019 ticks (1.0019 ms) by default. A read cycle gives the tick table 41 ticks (4.1 us) from the end of the previous output to the start of the valid window, with amplify starting at 3.3 us, and the output is then valid for ``EXPOSURE - 22`` ticks (9,978 ticks by default). The settling row is judged on the output itself. Calibration ends with done rising 196 ticks (19.6 us) after reset release, and the first exposure starts on the next tick. The phase tables are in doc/timing.rst.
 
 Results
 -------
 
-Every row of the specification and the project's own rows, worst at each corner, from the CI run of commit 3a8d7e7 (``.ci/run`` in a fresh clone with an empty HOME). A sampled row shows its statistic over 30 or 3 mismatch samples, and any other row its worst sample. The table is written by ``tclsh scripts/datasheet.tcl build/signoff/satcol/spec/values.csv signoff/satcol.limits.toml signoff/satcol.toml`` from that run's values.
+Every row of the specification and the project's own rows, worst at each corner, from the CI run of commit a33c0d0 (``.ci/run`` in a fresh clone with an empty HOME). A sampled row shows its statistic over 30 or 3 mismatch samples, and any other row its worst sample. The table is written by ``tclsh scripts/datasheet.tcl build/signoff/satcol/spec/values.csv signoff/satcol.limits.toml signoff/satcol.toml`` from that run's values.
 
-====================  ===============  ====  ===============  ================  ================  ================  ==========
-Row                   Limit            Unit  tt               ss_cold           ss_hot            ff_hot            Netlist
-====================  ===============  ====  ===============  ================  ================  ================  ==========
-gain                  >= 0.75, <= 1.0  V/V   0.8235 to 0.951  0.8226 to 0.9496  0.8011 to 0.9537  0.8145 to 0.9502  schematic
-dark_noise            <= 0.8           mV    0.5547           0.4793            0.5789            0.6354            schematic
-settling              <= 4             us    --               --                --                --                --
-supply_current        <= 60            uA    --               --                --                --                --
-comparator_noise      <= 0.5           mV    0.1767           0.1362            0.2031            0.2213            schematic
-dm_stability          >= 60            deg   86.54            86.77             87.02             85.99             schematic
-cm_stability          >= 45            deg   88.26            88.4              88.33             88.19             schematic
-residual_offset       <= 2.5           mV    1.57             1.626             1.427             1.721             schematic
-pretrim_in_range      >= 0             mV    8.54             8.416             5.039             8.71              schematic
-pretrim_offset        reported         mV    3.258            4.161             3.429             3.198             schematic
-trim_lsb              reported         mV    1.101            1.223             0.8972            1.107             schematic
-calibration_time      <= 40            us    19.25            19.25             19.25             19.25             schematic
-calibration_accuracy  <= 1.5           mV    0.583            0.7953            0.582             0.9616            schematic
-function_tt           <= 2.5           mV    0.454            --                --                --                schematic
-function              <= 2.5           mV    1.04             1.419             0.786             0.5425            schematic
-model_agreement       <= 4             mV    1.555            --                --                --                schematic
-monotonic             >= 0             mV    3.735            --                --                --                schematic
-logic_bench           <= 0             --    0                --                --                --                configured
-logic_reset           <= 0             --    0                --                --                --                configured
-route                 <= 0             --    0                --                --                --                configured
-setup_slack           >= 0             ns    45.17            --                --                --                configured
-hold_slack            >= 0             ns    0.1752           --                --                --                configured
-comparator_offset     <= 1.5           mV    0.9655           0.9557            0.983             0.9859            schematic
-read_gap              <= 1.0           mV    0.5136           0.4137            0.3798            0.9073            schematic
-cmfb_ph2_width        >= 40            ns    49.85            49.7              49.68             49.87             schematic
-cmfb_gap_rise         >= 0.1           ns    0.291            0.4798            0.419             0.235             schematic
-cmfb_gap_fall         >= 0.1           ns    0.2936           0.4779            0.4208            0.2334            schematic
-====================  ===============  ====  ===============  ================  ================  ================  ==========
+====================  ===============  ====  ================  ================  ================  ================  ==========
+Row                   Limit            Unit  tt                ss_cold           ss_hot            ff_hot            Netlist
+====================  ===============  ====  ================  ================  ================  ================  ==========
+gain                  >= 0.75, <= 1.0  V/V   0.8236 to 0.9517  0.8227 to 0.9495  0.8013 to 0.9538  0.8133 to 0.9501  schematic
+dark_noise            <= 0.8           mV    0.5547            0.4793            0.5789            0.6354            schematic
+settling              <= 4             us    3.648             3.639             3.69              3.641             schematic
+supply_current        <= 60            uA    --                --                --                --                --
+comparator_noise      <= 0.5           mV    0.1767            0.1362            0.2031            0.2213            schematic
+dm_stability          >= 60            deg   86.54             86.77             87.02             85.99             schematic
+cm_stability          >= 45            deg   88.26             88.4              88.33             88.19             schematic
+residual_offset       <= 2.5           mV    1.722             1.73              1.603             1.825             schematic
+pretrim_in_range      >= 0             mV    8.54              8.416             5.039             8.71              schematic
+pretrim_offset        reported         mV    3.258             4.161             3.429             3.198             schematic
+trim_lsb              reported         mV    1.101             1.223             0.8972            1.107             schematic
+calibration_time      <= 40            us    19.65             19.65             19.65             19.65             schematic
+calibration_accuracy  <= 1.5           mV    0                 0.4297            0                 0.4906            schematic
+function_tt           <= 2.5           mV    0.4669            --                --                --                schematic
+function              <= 2.5           mV    0.7305            1.339             0.4535            0.7532            schematic
+model_agreement       <= 4             mV    1.448             --                --                --                schematic
+monotonic             >= 0             mV    3.754             --                --                --                schematic
+logic_bench           <= 0             --    0                 --                --                --                configured
+logic_reset           <= 0             --    0                 --                --                --                configured
+route                 <= 0             --    0                 --                --                --                configured
+setup_slack           >= 0             ns    44.16             --                --                --                configured
+hold_slack            >= 0             ns    0.1843            --                --                --                configured
+comparator_offset     <= 1.5           mV    0.9655            0.9557            0.983             0.9859            schematic
+read_gap              <= 1.0           mV    0.4997            0.7269            0.5421            0.9839            schematic
+cmfb_ph2_width        >= 40            ns    49.85             49.7              49.68             49.87             schematic
+cmfb_gap_rise         >= 0.1           ns    0.291             0.4798            0.419             0.235             schematic
+cmfb_gap_fall         >= 0.1           ns    0.2936            0.4779            0.4208            0.2334            schematic
+====================  ===============  ====  ================  ================  ================  ================  ==========
 
 The last column gives the netlist in sign-off's terms. "schematic" means every block as its schematic except the OTA and trim DAC, which are simulated as their extracted layouts, and "configured" marks the benches that simulate no transistor netlist of their own corner (logic, flow). model_agreement, monotonic and the search of residual_offset run on the real-number model, and every other figure comes from transistors. Rows with one figure are held at tt alone by the specification.
 
-Two rows are open, and sign-off keeps no figure of either. In the same run the settling deck settled in 3.41 us at tt, 3.40 us at ss_cold and 3.48 us at ss_hot, but at ff_hot a 10 pA line after a bright one ends 0.77 mV from the steady 10 pA line and never settles to 0.5 mV, and a bright line after a dark one takes 4.66 us. The column's step at RD1 from the previous line's level reaches the nearly floating anode (review case D1), and a bottom-plate level fixed before RD1 is the next release's fix. supply_current has no figure in CI, because the CI bench runs the logic in d_cosim, and the analog alone draws 50.6 uA at tt. The routed logic in kit cells beside the analog (``make supply-routed``, chgtol 1e-15) gives the figures below, with done on its tick 192. It is met, but a run takes about two hours of one core, so CI cannot hold the row and it stays open.
+One row is open, and sign-off keeps no figure of it. supply_current has no figure in CI, because the CI bench runs the logic in d_cosim, and the analog alone draws 50.9 uA over a read line at tt in the run above (50.6 uA before the precharge). The routed logic in kit cells beside the analog (``make supply-routed``, chgtol 1e-15) gave the figures below on the design before the precharge, with done on its tick 192. It was met, but a run takes about two hours of one core, so CI cannot hold the row and it stays open. That target was not run again on this release.
 
 ==========================================  ==============  ===========
 Window at tt                                Whole IP (uA)   Logic (uA)
@@ -97,61 +97,87 @@ A transistor run cannot reach the end of a 10,019-tick line, so the line is put 
 Read cycles on the photodiode
 -----------------------------
 
-The gain and settling rows come from plain read-cycle decks around one include (benches/read_cycle.spice). It feeds the phase driver the logic's read-cycle outputs through kit buffers, with the kept code at 15, so all five DAC bits move at positions 1 and 30, and the anode is lit by a photocurrent beside the kit diode. At each level the steady light is the diode's own current there, from replicas of the diode on fixed sources every 5 mV in the same run, so the anode stands still through RD1 as after a full exposure. A flash from position 46 of the line before, after the slow zero release, to position 1 brings the anode there first, because at the cold corners the steady light alone would take seconds. The gain deck reads ten levels, 0 to 0.45 V in 50 mV steps, and prints the anode at each.
+Before RD1, in every read and in calibration's read, both bottom plates are precharged to a level that tracks the dark column. The level comes from the cell dark_level, three copies of the pixel's follower and row select with the follower's gate on a dark anode at ground, on three times the column current. Its 9 uA flows only during the two-tick precharge (positions 2 to 4), so it adds 0.3 uA to the supply at tt, and its current sources' gate sits behind 500 kOhm and 3.3 pF so that their enable edges stay off the shared vbp. A dark line therefore sees almost no step at RD1, and the column's step no longer depends on the line before.
+
+The gain and settling rows come from plain read-cycle decks around one include (benches/read_cycle.spice), run at reltol 2e-4. It feeds the phase driver the logic's read-cycle outputs through kit buffers, with the kept code at 15, so all five DAC bits move at positions 1 and 32, and the anode is lit by a photocurrent beside the kit diode. In the gain deck the steady light at each level is the diode's own current there, from replicas of the diode on fixed sources in the same run, so the anode stands still through RD1 as after a full exposure. A flash from position 48 of the line before, after the slow zero release, to position 3 charges the anode to the level first.
 
 ==============================  ==============  ==============  ==============  ==============
 Gain deck                       tt              ss_cold         ss_hot          ff_hot
 ==============================  ==============  ==============  ==============  ==============
-anode at RD1, level 0 (mV)      -0.072          0.284           -0.166          -0.741
-anode at RD1, level 9 (V)       0.4505          0.4574          0.4501          0.4501
+anode at RD1, level 0 (mV)      -0.064          0.297           -0.136          -0.699
+anode at RD1, level 9 (V)       0.4507          0.4565          0.4501          0.4501
 steady light, level 9           3.66 nA         1.15 pA         3.66 uA         3.66 uA
 flash, level 9                  25.49 nA        27.39 nA        none            none
+step gains                      0.824 to 0.952  0.823 to 0.950  0.801 to 0.954  0.813 to 0.950
 ==============================  ==============  ==============  ==============  ==============
 
-The settling deck reads dark, bright (0.45 V), mid (0.225 V) and 10 pA lines, where the anode is nearly floating, and times each change against a line read after the same light. Each entry is the time from the previous hold's end to the last entry into the 0.5 mV band, and the error at the end of the hold.
+The settling deck holds each lit line at its photocurrent (100 nA, 1 nA and 10 pA) after a flash to the level that the light reaches after a 1 ms exposure from 0 V, and the bright line at the 0.45 V level. It times seven changes, each against a line read after the same light. Each entry is the time from the previous hold's end to the last entry into the 0.5 mV band, and the error at the end of the hold.
 
 ==============================  ==============  ==============  ==============  ==============
 Change (us / mV)                tt              ss_cold         ss_hot          ff_hot
 ==============================  ==============  ==============  ==============  ==============
-bright after dark               3.40 / 0.29     3.40 / 0.14     3.48 / 0.09     4.66 / 0.00
-dark after bright               3.05 / 0.05     3.12 / 0.04     3.04 / 0.34     3.12 / 0.10
-mid after dark                  3.39 / 0.12     3.36 / 0.02     3.43 / 0.03     3.40 / 0.03
-bright after mid                3.41 / 0.05     3.40 / 0.07     3.48 / 0.03     3.45 / 0.11
-10 pA after bright              3.15 / 0.06     3.16 / 0.13     3.13 / 0.34     never / 0.77
+bright after dark               3.61 / 0.08     3.59 / 0.03     3.69 / 0.03     3.64 / 0.01
+dark after bright               3.25 / 0.06     3.32 / 0.10     3.25 / 0.01     3.24 / 0.07
+100 nA after dark               3.65 / 0.03     3.64 / 0.02     3.65 / 0.01     3.61 / 0.01
+dark after 100 nA               3.25 / 0.06     3.32 / 0.15     3.25 / 0.01     3.24 / 0.05
+1 nA after dark                 3.60 / 0.19     3.62 / 0.17     3.57 / 0.06     3.54 / 0.05
+1 nA after 100 nA               3.62 / 0.05     3.64 / 0.04     3.60 / 0.14     3.56 / 0.11
+10 pA after bright              3.58 / 0.05     3.59 / 0.01     3.40 / 0.02     3.39 / 0.07
 ==============================  ==============  ==============  ==============  ==============
 
-Both tables come from the CI run of commit 3a8d7e7 (every block on its schematic with the OTA and trim DAC extracted).
+Both tables come from the CI run of commit a33c0d0 (every block on its schematic with the OTA and trim DAC extracted). On the circuit before the precharge the same deck found a 1 nA line after a dark one 0.90 mV (tt) and 0.81 mV (ss_cold) from the steady line, never settling. At the default tolerance the held output jumped by several millivolts at a few ticks at ff_hot, which was the 4.66 us of the earlier release (design failures).
 
-The decks stand in for the logic with sources and kit buffers, and run without a calibration at a kept code of 15. We compared their dark reads with the whole column's first dark read after calibration (startup bench, logic in d_cosim), which keeps code 15 on the nominal sample at tt and at ff_hot. The decks' first dark read follows a line sampled with zero held, as the calibration read is, and their second follows an exposed dark line.
+The 1 ms levels of the settling deck are 0.241, 0.404 and 0.567 V at tt for 10 pA, 1 nA and 100 nA, 0.407, 0.649 and 0.775 V at ss_cold, and 0.003, 0.092 and 0.290 V at both hot corners. At -40 C the anode reaches 0.41 to 0.78 V over the specified light range, above the gain row's 0.45 V window, where the column source leaves saturation.
 
-=================================================  ========  ========
-Dark read, nominal sample, kept code 15 (mV)       tt        ff_hot
-=================================================  ========  ========
-whole column, first read after calibration         0.454     -0.025
-read-cycle deck, read after a line with zero held  0.456     0.038
-read-cycle deck, read after an exposed dark line   0.451     -0.246
-=================================================  ========  ========
+The decks stand in for the logic with sources and kit buffers, and run without a calibration at a kept code of 15. On the circuit before the precharge (CI run of commit 3a8d7e7) their dark read agreed with the whole column's first dark read after calibration within 0.002 mV at tt and 0.063 mV at ff_hot. That comparison was not run again on the precharged read.
 
-Against the like read the decks differ by 0.002 mV at tt and 0.063 mV at ff_hot. At ff_hot the previous line's state alone moves a dark read by 0.28 mV, which is the line memory of review case D1. The decks' figures and the tt startup figure come from the CI run of commit 3a8d7e7, and the ff_hot startup figure from ``signoff sim`` of the startup bench with no mismatch on commit d60c581 (OTA and trim DAC extracted).
+Dark and lit RD1 terms
+----------------------
+
+Calibration holds zero, so it never sees what a released anode does during RD1. The trim bench measures each sample's dark RD1 term, the column's change over RD1 in a dark read with zero released through the real phase driver after a 1 ms exposure, minus its change over RD1 in calibration's zero-held read, and residual_offset carries it. The anode's peak excursion over RD1 in the released read is printed beside it.
+
+==============================  ==============  ==============  ==============  ==============
+30 samples                      tt              ss_cold         ss_hot          ff_hot
+==============================  ==============  ==============  ==============  ==============
+dark RD1 term, mean (mV)        0.141           0.101           0.158           0.178
+dark RD1 term, range (mV)       0.110 to 0.161  0.069 to 0.139  0.125 to 0.196  0.147 to 0.206
+anode peak over RD1 (mV)        -2.18 to 0.10   -1.86 to 0.06   -2.08 to -0.34  -2.54 to -0.57
+==============================  ==============  ==============  ==============  ==============
+
+A lit line steps the column down onto the precharged C1 at RD1, and the follower's gate pulls the anode with it. From about 0.1 to 5 nA the anode has not come back when RD1 ends, which leaves a term of the response that depends on the present light alone. The model bench measures it from a pair of short transistor reads at its corner, one with the precharge and one whose C1 tracks the lit column from position 2, and the model adds it to the RD1 column (model/read_chain.sv).
+
+=============  ==============  ==============  ==============  ==============
+Light (mV)     tt              ss_cold         ss_hot          ff_hot
+=============  ==============  ==============  ==============  ==============
+10 pA          -0.040          -0.521          -0.267          0.125
+100 pA         0.265           0.295           0.102           0.162
+300 pA         0.798           0.784           0.239           0.312
+1 nA           1.647           1.142           0.526           0.588
+3 nA           1.007           0.408           0.510           0.451
+10 nA          0.039           -0.007          0.034           0.040
+100 nA         -0.009          -0.018          -0.076          0.048
+=============  ==============  ==============  ==============  ==============
+
+The tt column comes from the model bench's pair run with the design as committed in b0a4bf4, and the other three from the same bench run at those corners outside CI on the same commit (the ss_cold pair run is identical to the committed one). The term's table in the CI run of commit a33c0d0 is in the Response section.
 
 Response
 --------
 
 The response is the differential output against photocurrent after a 1 ms exposure. It is linear in the anode voltage at low light and logarithmic once the anode nears its open-circuit voltage, about 77 mV a decade at tt from 100 pA up.
 
-The real-number model (model/) takes every parameter from block simulations at the corner of the run. A DC sweep of the kit diode gives I_s and n over 10 pA to 100 nA, an AC sweep of the biased pixel gives the anode capacitance from 0 to 0.8 V, a DC sweep of the pixel with its column source gives the follower, and three short read lines, dark and lit at 20 nA and 4.4 uA (about 0.51 V and 0.70 V of anode), give the transfer from column difference to output. The transistor side is one run of five read lines, each after a full 1 ms exposure, with the phase driver's inputs following the logic's read cycle and the trim DAC at code 16.
+The real-number model (model/) takes every parameter from block simulations at the corner of the run. A DC sweep of the kit diode gives I_s and n over 10 pA to 100 nA, an AC sweep of the biased pixel gives the anode capacitance from 0 to 0.8 V, a DC sweep of the pixel with its column source gives the follower, and three short read lines, dark and lit at 20 nA and 4.4 uA (about 0.51 V and 0.70 V of anode), give the transfer from column difference to output, and a pair of short reads per light gives the lit-line RD1 term. The transistor side is one run of five read lines, each after a full 1 ms exposure, with the phase driver's inputs following the logic's read cycle and the trim DAC at code 16.
 
 =============  ==========  ================  ===============
 Photocurrent   Model (mV)  Transistors (mV)  Difference (mV)
 =============  ==========  ================  ===============
-10 pA          209.279     208.029           1.250
-100 pA         284.596     284.966           -0.370
-1 nA           360.823     362.378           -1.555
-10 nA          437.892     438.529           -0.637
-100 nA         515.790     516.081           -0.291
+10 pA          209.500     208.052           1.448
+100 pA         285.209     285.072           0.137
+1 nA           362.900     362.975           -0.075
+10 nA          438.464     438.592           -0.128
+100 nA         516.167     516.129           0.038
 =============  ==========  ================  ===============
 
-The model agrees with the transistors within 1.56 mV at tt (limit 4 mV). From 1 pA to 1 uA, at 20 points a decade, the model's response rises by at least 3.73 mV a step, so it is monotonic (stretch row). Both figures come from the model bench in the CI run of commit 3a8d7e7, with the OTA and trim DAC extracted and every other block on its schematic. Its amplifier lines were driven through 1 MOhm until that release, when the agreement was 1.52 mV.
+The model agrees with the transistors within 1.45 mV at tt (limit 4 mV). From 1 pA to 1 uA, at 20 points a decade, the model's response rises by at least 3.75 mV a step, so it is monotonic (stretch row). Both figures come from the model bench in the CI run of commit a33c0d0, with the OTA and trim DAC extracted and every other block on its schematic. The model adds the lit-line RD1 term (previous section) to the RD1 column. Without it the model missed the transistors by 1.71 mV at 1 nA, and before the precharge (CI run of commit 3a8d7e7) the agreement was 1.56 mV.
 
 .. image:: response.png
 
@@ -177,7 +203,7 @@ OTA output noise at a strobe (mV rms)    0.255    0.205    0.268    0.316
 calibration read, sampled (mV rms)       0.420    0.365    0.454    0.477
 =======================================  =======  =======  =======  =======
 
-Each sample's residual is that of its own first calibration on the model, and the rates count all 1000 calibrations of each of the 30 samples. The rows and the noise figures come from the trim bench in the CI run of commit 3a8d7e7 (transistor DC transfer with the OTA and trim DAC extracted, search on the model), and the rates from ``make miss-rates`` on the same commit, whose first calibrations give the same residuals. The two-code misses come mostly from the sampled noise of the calibration read, which the search cancels as if it were offset, and at ss_hot from the small LSB (0.9 mV). At ff_hot residual_offset is 0.098 mV higher than with the threshold search's earlier 0.1 ns step, because five of the 60 thresholds there came out one bisection step (0.125 mV) apart (doc/failures.rst).
+Each sample's residual is that of its own first calibration on the model, and the rates count all 1000 calibrations of each of the 30 samples. The figures of this table come from the trim bench in the CI run of commit 3a8d7e7, before the precharge, and the rates from ``make miss-rates`` on the same commit. In the CI run of commit a33c0d0 each sample's residual also carries its dark RD1 term, and residual_offset is 1.722, 1.73, 1.603 and 1.825 mV at tt, ss_cold, ss_hot and ff_hot (results table). The LSB, pre-trim, range and comparator rows are the same there, the largest residual of a sample moves with the term, and the miss rates were not run again with it. The two-code misses come mostly from the sampled noise of the calibration read, which the search cancels as if it were offset, and at ss_hot from the small LSB (0.9 mV). At ff_hot residual_offset is 0.098 mV higher than with the threshold search's earlier 0.1 ns step, because five of the 60 thresholds there came out one bisection step (0.125 mV) apart (doc/failures.rst).
 
 The trim bench's DC-equivalent network stands in for the amplify phase. Against three transistor read lines at tt (a diagnostic run of the model bench) it gave a closed-loop gain of 0.9918 where the reads gave 0.9994, because its resistors load the OTA's outputs, and an offset at code 16 of -0.58 mV where the reads gave -0.78 mV, because it has no switch charge. The 0.2 mV is nearly the same at every code, so residual_offset, judged on the network's transfer, can differ from a real read by about that much.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan. They worked concrete cases through it by hand and reported only faults that they could show. A second review of the plan, also by reading alone, followed the first circuits, and its cases are S1 to S5. A third review read the first whole circuit, with one case (C1) measured on the startup waveforms of a whole CI run, and its cases are C1 to C5. A fourth review read the built design with its model, logic and drawn core, and its cases are D1 to D5. Every case was then run on the shortest simulation that shows it. The plan was fixed as the Fix column says, and no limit was eased.
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan. They worked concrete cases through it by hand and reported only faults that they could show. A second review of the plan, also by reading alone, followed the first circuits, and its cases are S1 to S5. A third review read the first whole circuit, with one case (C1) measured on the startup waveforms of a whole CI run, and its cases are C1 to C5. A fourth review read the built design with its model, logic and drawn core, and its cases are D1 to D5. A fifth review checked the precharge plan, and its cases are E1 to E5 and F1 to F3. Every case was then run on the shortest simulation that shows it. The plan was fixed as the Fix column says, and no limit was eased.
 
 First review
 ------------
@@ -145,7 +145,7 @@ Review of the first whole circuit
 Review of the built design
 --------------------------
 
-A fourth review read the design with its model, logic and drawn core, and checked D1, D2 and D4 on short pixel-level runs on the corner headers that CI writes. D1 and D2 were run again here from the same decks. The bench side of D1 and D4 and all of D5 are fixed. The circuit side of D1, and D2 and D3, are the work of the next release (a read with no line memory, a zero release that calibration can match, and the supply row met with margin).
+A fourth review read the design with its model, logic and drawn core, and checked D1, D2 and D4 on short pixel-level runs on the corner headers that CI writes. D1 and D2 were run again here from the same decks. The bench side of D1 and D4 and all of D5 were fixed first, and the circuit side of D1 is built in this release. D2 (a zero release that calibration can match) and D3 (the supply row with margin) are the next releases' work.
 
 .. list-table::
    :header-rows: 1
@@ -159,8 +159,8 @@ A fourth review read the design with its model, logic and drawn core, and checke
    * - D1
      - Every whole-column bench drove the anode with a voltage through 10 MOhm, a restoring conductance of 100 nS, where the specified sensor has I_ph/(n V_T), about 55 nS at 2 nA at tt and far less when cold. When RD1 connects C1 from the previous line's share level, the column steps and the step reaches the anode through the follower's gate. At tt with 2.09 nA the column at the end of RD1 differs by 0.71 mV between a dark and a bright previous line, against 0.11 mV with the 10 MOhm drive.
      - blocker
-     - Bench side: gain and settling are plain decks that drive the anode with a photocurrent beside the kit diode, the model bench's amplifier lines are lit by photocurrents too, and no bench drives the anode through a resistor. Circuit side (next release): both bottom plates go to one fixed level before RD1, in every read and in calibration, and the V_CMI string returns to the current that its remaining job needs.
-     - settling deck at every corner, with dark, mid, bright and 10 pA lines, bright after dark and dark after bright in the CI run of commit 3a8d7e7. tt, ss_cold and ss_hot settle in 3.48 us or less. At ff_hot a 10 pA line after a bright one ends 0.77 mV from the steady line and a bright line after a dark one takes 4.66 us, so the row stays open until the circuit fix. The decks' dark reads agree with the whole column's first read after calibration within 0.002 mV at tt and 0.063 mV at ff_hot (datasheet)
+     - Bench side: gain and settling are plain decks that drive the anode with a photocurrent beside the kit diode, the model bench's amplifier lines are lit by photocurrents too, and no bench drives the anode through a resistor. Circuit side: both bottom plates are precharged before RD1, in every read and in calibration, to a level that tracks the dark column (cases E1 to E5 and F1 to F3 below). The V_CMI string keeps its 17 uA.
+     - settling deck at every corner, with dark, mid, bright and 10 pA lines, bright after dark and dark after bright in the CI run of commit 3a8d7e7. tt, ss_cold and ss_hot settle in 3.48 us or less. At ff_hot a 10 pA line after a bright one ends 0.77 mV from the steady line and a bright line after a dark one takes 4.66 us, so the row stayed open until the circuit fix. With the precharge and the new deck, every change settles at every corner in the CI run of commit a33c0d0 (datasheet). The decks' dark reads agree with the whole column's first read after calibration within 0.002 mV at tt and 0.063 mV at ff_hot (datasheet)
    * - D2
      - zero and zero_b come from two separately starved ramps in the phase driver. At ff_hot zero_b crosses mid-supply 0.14 to 0.17 us before zero, and the dark anode moves -0.65 to -0.84 mV. Calibration holds zero, so residual_offset never sees this term.
      - major
@@ -181,6 +181,61 @@ A fourth review read the design with its model, logic and drawn core, and checke
      - minor
      - The routed block was timed at every kit Liberty inside the range. The fast corner is now ff_n40C_1v95 (least hold slack) and the slow one stays ss_n40C_1v60 (least setup slack), as flow/config.mk says.
      - flow bench in the CI run of commit 3a8d7e7, with 0.175 ns of hold slack and 45.17 ns of setup slack
+
+Review of the precharge plan
+----------------------------
+
+A fifth review checked the plan for D1 (a fixed bottom-plate level, the V_CMI string cut back, a fifth clock gate) on short read-chain decks, nominal sample, one thread each, and E1 and E2 were run again here with the same figures. A second check of the amended plan stood an ideal source at the dark column's operating point in for the level, and its cases are F1 to F3. The fixes below are built in this release except where the last column says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - E1
+     - The precharge moves both plates from the previous line's share level while the top plates sit on V_CMI, so 2 pF times that step comes from V_CMI. With the string cut to 7 uA at ss_cold, a dark line after a 100 nA line read 0.60 mV from a dark line after a dark one.
+     - blocker
+     - The V_CMI string keeps its 17 uA. The precharge opens at position 2, before the top plates close at 3, and ends at 4, so the level source moves the plates for two ticks and V_CMI takes its charge while the level still holds them. A lower-current V_CMI follower was tried and failed the noise row (design failures).
+     - settling deck, dark line after a 100 nA line, at every corner: 3.24 to 3.32 us, 0.01 to 0.15 mV from a dark line after a dark one (CI run of commit a33c0d0)
+   * - E2
+     - A fixed level of 1.3 V lifts the column at RD1 even in a dark line. At ff_hot the floating anode rose 74 mV and the diode drained it, so the column ended RD1 1.64 mV low, a term that calibration (zero held) never sees.
+     - blocker
+     - The level comes from a replica of the pixel's follower and select with its gate on a dark anode at ground (cell dark_level), within 1.5 mV of the dark column at every corner, on three times the column current switched on only during the precharge. Each sample's dark RD1 term (the column's change over RD1 in a released dark read minus a zero-held read, through the real phase driver) is measured in the trim bench and carried into residual_offset.
+     - trim bench at every corner: dark RD1 term 0.07 to 0.21 mV over 30 samples, residual_offset 1.60 to 1.83 mV with it; startup bench: read_gap at most 0.98 mV (ff_hot) and function at most 1.34 mV (CI run of commit a33c0d0)
+   * - E3
+     - The settling deck's lights stopped at 0.45 V of anode and its 10 pA line had no flash, while 10 pA to 100 nA spans 0.41 to 0.78 V of anode after 1 ms at ss_cold.
+     - major
+     - The deck flashes every lit line to its 1 ms level and judges seven changes, among them 100 nA after dark and back, and 1 nA after dark and after 100 nA.
+     - settling deck at every corner: every change settles in 3.24 to 3.69 us (CI run of commit a33c0d0)
+   * - E4
+     - No tick was free for the precharge, and a 10-tick RD1 gave -1.05 and +1.11 mV at ss_cold. Calibration's RD1 lasted 20 ticks against 12 in a read.
+     - major
+     - RD1 and every later phase moved two ticks (41-tick cycle, EXPOSURE floor 23), and calibration's read runs a line's phases from the precharge on. The timing note gives the table once.
+     - logic bench (phase table on every tick, 0 failures) and read_gap (CI run of commit a33c0d0)
+   * - E5
+     - The supply row cannot come into CI as it is measured today, because the routed logic beside the analog takes about two hours of one core.
+     - minor
+     - Not in this release. The switched level source adds 0.3 uA at tt (analog 50.9 uA over a line from the supply bench).
+     - open in signoff/pending
+   * - F1
+     - With the plates at the dark level, a lit line steps the column down at RD1 and the anode has not come back by the end of RD1 at 0.2 to 2 nA, which leaves up to 1.7 mV at tt near 1 nA against a read with no step. It depends on the present light alone.
+     - major
+     - The model carries the term as a table against the RD1 anode level, from a pair of short transistor reads in the model bench at its corner, one with the precharge and one whose C1 tracks the lit column from position 2. At tt the term is 1.65 mV at 1 nA and under 0.3 mV below 100 pA and above 10 nA. Without the term the model missed the transistors by 1.71 mV at 1 nA.
+     - model bench: model_agreement 1.45 mV and monotonic 3.75 mV at tt (CI run of commit a33c0d0)
+   * - F2
+     - At the default tolerance V_CMI and the held output jumped at random ticks on the read-cycle decks, so residues of a few tenths of a millivolt could be numerical.
+     - major
+     - The worst changes were run at reltol 1e-4 on the old and the new circuit at every corner. The read-cycle decks run at 2e-4, which matched 1e-4 within 0.007 mV at ff_hot (5e-4 missed by 0.025 mV). The ff_hot failure of D1 (a bright line after a dark one at 4.66 us) was numerical.
+     - settling deck, every corner (design failures, CI run of commit a33c0d0)
+   * - F3
+     - After a 100 nA line V_CMI was still 60 mV low at the end of a one-tick precharge at ss_cold, and the floating plate started RD1 58 mV above the level.
+     - major
+     - Precharge before top (E1). On a probe deck with ideal edges, the plate then starts RD1 18 mV above the level after a bright line at ss_cold (5 to 14 mV at the other corners) and within 1 mV after a dark line. The aim of about 10 mV is missed at ss_cold and ss_hot, and the settling deck's 1 nA line after a 100 nA line measures what it costs.
+     - settling deck, 1 nA after 100 nA: 0.04 to 0.14 mV from a steady 1 nA line (CI run of commit a33c0d0)
 
 Residual budget at ss_cold
 ^^^^^^^^^^^^^^^^^^^^^^^^^^

@@ -242,7 +242,7 @@ The routed netlist was then run alone in ngspice for 6 us (kit cells, clock and 
 Logic path in a folder with capitals
 ------------------------------------
 
-A copy of the project in /work/varB ran the startup bench with the logic absent, and in a clone under a folder with capitals ``make sim`` failed at every sample with "startup: reset release or done not seen". ngspice lowercases the deck's text, the quoted ``sim_args`` path included, so vvp reported "Unable to open input file" and d_cosim warned that the model had 0 inputs and 0 outputs. None of those lines starts with error, so the run went on with the logic's outputs held at zero, and in most trials ngspice also hung inside ivlng (4 of 6, both threads waiting on each other). ``spice::run`` now links every d_cosim file into the run folder under a lower-case name and names it relative to that folder, which ivlng resolves from ngspice's working folder. It also fails on the lines that vvp, ivlng and d_cosim print when the logic does not load, quoting the line, and stops ngspice at the first one. Tests in tests/column.test and tests/spice.test run the logic from a folder with capitals and two logic files that cannot load. The startup bench at tt from a clone under /tmp/helper_folder/SatCol_Clone gave the datasheet's figures (done at 19.253 us, dark read 0.4597 mV).
+A second copy of the project ran the startup bench with the logic absent, and in a clone under a folder with capitals ``make sim`` failed at every sample with "startup: reset release or done not seen". ngspice lowercases the deck's text, the quoted ``sim_args`` path included, so vvp reported "Unable to open input file" and d_cosim warned that the model had 0 inputs and 0 outputs. None of those lines starts with error, so the run went on with the logic's outputs held at zero, and in most trials ngspice also hung inside ivlng (4 of 6, both threads waiting on each other). ``spice::run`` now links every d_cosim file into the run folder under a lower-case name and names it relative to that folder, which ivlng resolves from ngspice's working folder. It also fails on the lines that vvp, ivlng and d_cosim print when the logic does not load, quoting the line, and stops ngspice at the first one. Tests in tests/column.test and tests/spice.test run the logic from a folder with capitals and two logic files that cannot load. The startup bench at tt from a clone under a folder with capitals gave the datasheet's figures (done at 19.253 us, dark read 0.4597 mV).
 
 Trim transfer from DC sweeps
 ----------------------------
@@ -276,3 +276,45 @@ Flow's fast corner
 
 The flow timed hold at the kit's ff Liberty at 1.95 V and 100 C on the belief that hot is fastest, and reported 0.103 ns of hold slack. At 1.95 V the sky130_fd_sc_hd cells are faster at -40 C, and the routed block timed in OpenSTA at ff_n40C_1v95 had 0.093 ns on the reset synchronizer's direct path (clock-to-output 0.187 ns against 0.199 ns). The routed block was timed at every kit Liberty that can stand for a point of the supply and temperature range (five ff, three ss and two tt files). ff at 1.95 V and -40 C has the least hold slack and ss at 1.60 V and -40 C the least setup slack, so the flow now repairs and times hold at the former. The flow bench then gave 0 routing violations, 45.165 ns of setup slack and 0.175 ns of hold slack.
 
+
+Bottom-plate level from a pixel-sized replica
+---------------------------------------------
+
+The first level source for the bottom-plate precharge copied the pixel's follower (lvt W 2 L 1) and row select with one column source of 3 uA. On a probe deck with the plates starting from a bright line's share level (1.25 V) and ideal phase edges, the level was still 87 mV (ss_cold) to 152 mV (ff_hot) above its rest at the end of a one-tick precharge, because the follower is in strong inversion at -40 C and sinks the 2 pF of the plates with only about 25 uS. A copy at a third of the current with three times the follower's length sat 24 to 48 mV above the dark column, so a length-scaled replica does not track. The level source is now three copies of the pixel's follower and select (m=3) on three times the column source, 9 uA, which sits within 1.5 mV of the dark column at every corner, and a PMOS switch on pre_b passes its current only while the plates are precharged, two ticks a line.
+
+Precharge order against the V_CMI kick
+--------------------------------------
+
+With the top plates closed first and a one-tick precharge (top at position 2, pre at 3 to 4), the plate started RD1 50 to 54 mV above the level after a bright line at ss_cold on the probe deck, because the level and V_CMI must both carry the plates' 0.65 pC within the same tick. The precharge now opens at position 2, while the top plates float on the shorted amplifier, top closes at 3 and the precharge opens at 4. With the switched 9 uA replica, a dark line then starts RD1 within 1 mV of the level at every corner, and a line after a bright one 18 mV above it at ss_cold (14 mV at ss_hot, 9 mV at tt, 5 mV at ff_hot), with the level 11 mV above the dark column at the end of the precharge. This misses the aim of about 10 mV at ss_cold, which the settling deck's 1 nA line after a 100 nA line measures in the read.
+
+V_CMI follower against the noise row
+------------------------------------
+
+A V_CMI source of lower current was tried in place of the 17 uA string: a 2 uA string as a reference, and an NMOS follower of six units whose gate is shifted up by a matched diode. With the diode on V_CMI itself, each plate kick pulled the follower's gate down with it, and V_CMI was still 13 to 54 mV low at the end of the precharge. With the diode on the reference tap, fed by one bias unit and drained by another, the dark noise row read 0.840 mV at ff_hot (V_CMI term 0.55 mV, against 0.12 mV with the string), because the bias mirrors' noise reaches the tap's 190 kOhm through those two currents. RC filters of 0.3 to 4 MHz on their gates cut the term by 10 to 25% only. Once the precharge came before top, the 17 uA string left V_CMI 11 mV low at the end of the precharge at ss_cold, no worse than the follower, so the string stays.
+
+Read cycle of 41 ticks in the logic testbenches
+-----------------------------------------------
+
+The logic testbenches failed any read cycle longer than 40 ticks, a tick form of the 4 us settling limit. With the precharge the cycle to a settled output is 41 ticks, while amplify starts at 3.3 us and the output settles inside 4 us, which the settling deck measures. The testbenches now check the table itself, 41 ticks exactly, and the settling row stays with the settling deck. The column test that runs the compiled logic alone in ngspice failed with "mismatched XSPICE/co-simulator output counts: 20/21" until its deck took the new pre output.
+
+Settling deck on the specified light range
+------------------------------------------
+
+The settling deck set its lights by anode level up to 0.45 V and left its 10 pA line unflashed near 0 V, while 10 pA to 100 nA reaches 0.41 to 0.78 V of anode after 1 ms at ss_cold. The deck now flashes every lit line to the level that its photocurrent reaches after a 1 ms exposure from 0 V, with the diode law from replicas on a grid to 0.8 V, and judges seven changes, among them a 100 nA line after a dark one and back, and a 1 nA line after a dark and after a 100 nA line. Four slips came up on the way. ngspice's ``define`` takes no ``=``, so ``define f(x) = expr`` failed on its arity. Bisecting up to the exact equilibrium put the logarithm's argument at zero at ff_hot, so the upper bound stops 1e-9 short. Treating the diode current as a pure exponential from 0 V put the 10 pA level at ff_hot at 4.6 mV instead of 2.9 mV, until the saturation current from the first two grid points was added. The post script compared a multi-line brace literal with a built list and failed a correct run, so the expected names are now a ``[list]``.
+
+On today's circuit, before the precharge, the new deck found the largest memory in a 1 nA line after a dark one: 0.90 mV at tt and 0.81 mV at ss_cold, never settling, at both the default tolerance and 1e-4. The anode was the same within 0.015 mV in the change and the steady read up to position 2.5 and 0.86 mV apart at the end of RD1, so the memory entered through the column's step at RD1 (review case D1).
+
+Settling deck tolerance
+-----------------------
+
+At the default relative tolerance of 1e-3 the held output at ff_hot jumped by 5.5 to 14 mV at a few ticks of the hold and recovered within two ticks, and a bright line after a dark one settled at 4.66 us on today's circuit and 4.69 us with the precharge. At reltol 1e-4 the same line settled at 3.43 and 3.63 us, so the jumps were numerical. With the precharge at ff_hot, 5e-4 left the two 1 nA changes 0.025 mV from 1e-4 and 2e-4 matched every change within 0.007 mV, so the read-cycle decks (gain and settling) run at reltol 2e-4. A settling run then takes 12 to 13 CPU-minutes against 7 to 8 at the default. Absolute held outputs moved by up to 1.27 mV and anodes by up to 0.8 mV between 1e-3 and 1e-4 at ss_cold, which cancels in every change against its steady read.
+
+Dark RD1 term in the trim bench
+-------------------------------
+
+The trim bench's dark read (benches/dark_read.spice) first put both OTA outputs at a rail at its operating point, because the CMFB node has no DC path, so a source holds that node at its switched-capacitor level for the first 2 ns only, which also took the operating point from 763 to 48 iterations. With a 23-tick exposure the slow zero release (16 to 20 ticks at the hot corners) was still running into the precharge and RD1 and added about 0.1 mV, so the deck exposes for the full 1 ms with steps of up to 10 us and trtol=1, which a run at the default trtol had left 0.03 mV off. The first runs showed that the replica's enable edges kicked the shared vbp through the channel charge of its nine current-source units, which moved the column by up to 12 mV at each edge, about 3 mV over RD1 even with zero held, and pushed the released anode by 0.7 to 2.5 mV before RD1. The replica's gate now sits behind 500 kOhm and 3.3 pF, which cut the column's kick to 0.6 mV and the dark RD1 term at ss_hot from 0.47 to 0.54 mV to 0.22 to 0.24 mV (three samples).
+
+Routing the logic with the precharge
+------------------------------------
+
+With the pre register and the moved calibration ticks, the flow at a 20% core left one met3 short, and on the next change of the table six violations, that detailed routing kept for over fifty iterations, so the flow bench ran past its time limit in a clean clone. A 15% core and a 20% core at placement density 0.5 both routed with no violation in 2.3 minutes, with 44.16 and 44.06 ns of setup slack and 0.184 and 0.190 ns of hold slack. The flow now uses the 15% core, which leaves the most room.

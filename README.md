@@ -2,41 +2,42 @@
 
 satcol is a self-calibrating column readout for a logarithmic solar-cell-mode pixel on SKY130 at 1.8 V, for automotive and industrial vision sensors, where column fixed-pattern noise is the known weakness. Its main figure is a residual output offset of 2.5 mV after start-up calibration.
 
-The pixel's photodiode works open circuit, so its anode settles to the logarithm of the photocurrent. Each line is read twice: RD1 samples the column after the exposure, the zeroing switch then shorts the photodiode, and RD2 samples the dark reference. A fully differential folded-cascode OTA takes the difference of the two samples onto its outputs with a gain of C_S/C_F = 1, which removes the pixel's own offset. The column offset that remains is trimmed by a 5-bit current-steering DAC at the OTA's folding nodes. The DAC sits at code 16 whenever the output short is closed, in calibration and in every read, so both store the same residue on the feedback capacitors. At every reset the logic takes one dark read with the zeroing switch held, runs a successive-approximation search on the trim code with the comparator straight and crossed, and keeps the rounded mean of the two codes, so the comparator's own offset cancels.
+The pixel's photodiode works open circuit, so its anode settles to the logarithm of the photocurrent. Each line is read twice: RD1 samples the column after the exposure, the zeroing switch then shorts the photodiode, and RD2 samples the dark reference. Before RD1 both hold capacitors' bottom plates are precharged to a level that tracks the dark column, from a switched replica of the pixel's follower, so the column's step at RD1 does not depend on the line before. A fully differential folded-cascode OTA takes the difference of the two samples onto its outputs with a gain of C_S/C_F = 1, which removes the pixel's own offset. The column offset that remains is trimmed by a 5-bit current-steering DAC at the OTA's folding nodes. The DAC sits at code 16 whenever the output short is closed, in calibration and in every read, so both store the same residue on the feedback capacitors. At every reset the logic takes one dark read with the zeroing switch held, runs a successive-approximation search on the trim code with the comparator straight and crossed, and keeps the rounded mean of the two codes, so the comparator's own offset cancels.
 
 ```
  I_ph -> anode -[pixel: zero nfet + dummy, lvt PMOS follower, lvt row select]-> col (1 pF line)
                                                               |   column_source (3 uA)
-                          sample_hold: C1 (RD1), C2 (RD2), 1 pF MIM, lvt transmission gates
+   dark_level (replica, 9 uA while pre) -> sample_hold: C1 (RD1), C2 (RD2), 1 pF MIM, lvt transmission gates
                                                               | xp, xn
           feedback: C_F pair, output short --> ota (folded cascode, lvt PMOS pair) --> outp, outn
                              cmfb (switched capacitor) --'   ^ fold_p, fold_n            |
                                   trim_dac (5 bit, drive: dac[4:0]) --'       crossbar -> comparator
    bias (from ibias): mirrors, cascode biases, V_CMI, V_OCM                                  | cmp
-   phase_driver (kit cells): switch drives, slow zero release, gated CMFB phases <-- satcol_ctrl (SystemVerilog)
+   phase_driver (kit cells): switch drives, pre, slow zero release, gated CMFB phases <-- satcol_ctrl (SystemVerilog)
                                                                              --> trim[4:0], done
 ```
 
 ## Results
 
-The datasheet (doc/datasheet.rst) gives the pins, operating conditions, timing, the results of every row by corner with the run that made them, the model against the transistors, the trim drift with temperature and the layouts. The short form, from `.ci/run` in a fresh clone of commit 3a8d7e7 with an empty HOME (30 minutes on 8 cores):
+The datasheet (doc/datasheet.rst) gives the pins, operating conditions, timing, the results of every row by corner with the run that made them, the model against the transistors, the trim drift with temperature and the layouts. The short form, from `.ci/run` in a fresh clone of commit a33c0d0 with an empty HOME (40 minutes on 8 cores):
 
 | Row | Limit | Worst over the corners | From |
 |---|---|---|---|
 | gain, anode 0 to 0.45 V | 0.75 to 1.0 | 0.801 (ss_hot) | read-cycle deck, photocurrent |
 | dark_noise | at most 0.8 mV | 0.635 mV (ff_hot) | .noise and kT/C terms |
-| settling | at most 4 us | 3.48 us at tt, ss_cold, ss_hot; open at ff_hot | read-cycle deck, photocurrent |
-| supply_current | at most 60 uA | open in CI; 56.4 uA at tt from one run of `make supply-routed` (bench of commit c26ed4f) | whole column, logic in kit cells |
-| residual_offset, mean + 3 sigma of 30 | at most 2.5 mV | 1.721 mV (ff_hot) | DC transfer, search on the model |
-| calibration_time | at most 40 us | 19.25 us (every sample) | whole column with logic |
-| calibration_accuracy | at most 1.5 mV | 0.962 mV (ff_hot sample 2) | whole column with logic |
-| function, every corner | at most 2.5 mV | 1.419 mV (ss_cold sample 3) | whole column with logic |
-| model_agreement | at most 4 mV | 1.56 mV (tt) | model against a 1 ms transistor read |
+| settling | at most 4 us | 3.69 us (ss_hot, bright line after a dark one) | read-cycle deck, photocurrent, seven changes |
+| supply_current | at most 60 uA | open in CI; analog 50.9 uA at tt | whole column, logic in d_cosim |
+| residual_offset, mean + 3 sigma of 30 | at most 2.5 mV | 1.825 mV (ff_hot), with each sample's dark RD1 term | DC transfer and a dark read, search on the model |
+| calibration_time | at most 40 us | 19.65 us (every sample) | whole column with logic |
+| calibration_accuracy | at most 1.5 mV | 0.491 mV (ff_hot sample 2) | whole column with logic |
+| function, every corner | at most 2.5 mV | 1.339 mV (ss_cold sample 3) | whole column with logic |
+| read_gap (project row) | at most 1 mV | 0.984 mV (ff_hot sample 2) | whole column with logic |
+| model_agreement | at most 4 mV | 1.45 mV (tt) | model against a 1 ms transistor read |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL around the model |
-| route, setup_slack, hold_slack | 0, at least 0 ns | 0 violations, setup 45.17 ns, hold 0.175 ns | OpenROAD flow |
-| OTA gain, trim DAC DNL (drawn) | 46 dB, 0.05 LSB | 47.7 dB (ff_hot), 0.0009 LSB (ss_hot) | extracted layouts |
+| route, setup_slack, hold_slack | 0, at least 0 ns | 0 violations, setup 44.16 ns, hold 0.184 ns | OpenROAD flow |
+| OTA gain, trim DAC DNL (drawn) | 46 dB, 0.05 LSB | both met (SIGNOFF PASS) | extracted layouts |
 
-Two rows are open in signoff/pending. On the specified photocurrent, at ff_hot a 10 pA line after a bright one ends 0.77 mV from the steady line and never settles to the 0.5 mV of the settling row, and a bright line after a dark one takes 4.66 us. The column's step at RD1 from the previous line's level reaches the nearly floating anode (review case D1), and the next release fixes it in the circuit. The supply row has no figure in CI, because the CI supply bench runs the logic in d_cosim, and the analog alone draws 50.6 uA at tt. With the routed logic in kit cells beside the analog (`make supply-routed`) the whole IP draws 56.4 uA over a line at tt, of which the logic draws 6.7 uA, against the 60 uA limit. That run needs a charge tolerance below the kit cells' node charge (chgtol 1e-15), because at the default tolerance the tick counter slipped even with no analog beside it, and it takes about two hours of one core, too long for CI.
+Every figure above comes from `.ci/run` in a fresh clone of commit a33c0d0 with an empty HOME: ota and trim_dac SIGNOFF PASS, satcol SIGNOFF OPEN on its one pending row, all five planted faults caught, 312 tcltests passed. supply_current has no figure in CI, because the CI bench runs the logic in d_cosim. With the routed logic in kit cells beside the analog (`make supply-routed`, chgtol 1e-15) the whole IP drew 56.4 uA over a line at tt on the design before the precharge (logic 6.7 uA), and that target was not run again on this release. It needs about two hours of one core, too long for CI.
 
 The full 1 ms exposure (`make full-exposure` on commit 507f08b, one run a corner) ran to its end at tt, ss_cold and ff_hot: the calibration read held over a whole line droops by at most 0.005 mV, and at ff_hot a dark line read after the full exposure sits 0.14 mV from the calibration read (datasheet).
 
@@ -60,24 +61,9 @@ The logic bench runs the RTL around the model with its own reference checks, and
 
 ## Run time
 
-CI aims at 30 minutes on 8 cores. The run above took 30 minutes (1811 s) and 203 CPU-minutes of user time (`/usr/bin/time` of `.ci/run`, 206 with system time), with nothing else on the machine: ota and trim_dac SIGNOFF PASS, satcol SIGNOFF OPEN on the two rows of signoff/pending, all five planted faults caught, 255 tcltests passed. The run before it, on commit 5b4cd65, took 29 minutes and 193 CPU-minutes, although it still ran the column deck at a 2 ns maximum step and the read-cycle decks with a 40-tick reset state. Its 120 trim runs, the same code as in the final run, took 46 minutes against 52, so the machine's own speed moved the totals by about a tenth between the two runs. The CI run of commit 507f08b took 281 CPU-minutes on this machine, and the review's run of commit a60b306 took 385 on its own. Half of the latter is 192 CPU-minutes, which the final run exceeds by about 5%, so that aim is not met yet. A third run, of the documentation commit 9ea6a5f, gave the same figures in 31 minutes and 210 CPU-minutes. On a 2-core machine that CPU time alone takes about 105 minutes, inside the two-hour limit with little room.
+CI aims at 30 minutes on 8 cores. The run of commit a33c0d0 took 40 minutes (2389 s) of wall time and 235 CPU-minutes of user time (`/usr/bin/time` of `.ci/run`, 239 with system time), with nothing else on the machine. The run of commit 3a8d7e7, before the precharge, took 203 CPU-minutes. The growth comes from the read-cycle decks at reltol 2e-4 (a settling run takes 12 to 13 CPU-minutes against 7 to 8 at the default tolerance) and the settling deck's 15 reads, one dark read of about 6 CPU-seconds for each of the trim bench's 120 samples, and the model bench's pair run of about 4 CPU-minutes. On a 2-core machine of this speed the CPU time alone takes about 118 minutes, and on one with half this speed a core about 235 minutes, past CI's two-hour limit, so CI time remains open work.
 
-The bench times below are the spans of each run folder in the final run, with every core busy, so they are upper bounds on each run's CPU time.
-
-| Bench | Runs | Longest run | All runs |
-|---|---|---|---|
-| startup (calibration, then one dark read, logic in d_cosim) | 13 | 5.3 minutes | 60 minutes |
-| trim (DC transfer, thresholds, noise, one model calibration) | 120 | 0.6 minutes | 52 minutes |
-| gain (plain deck, ten read cycles) | 4 | 7.5 minutes | 26 minutes |
-| settling (plain deck, ten read cycles) | 4 | 7.4 minutes | 25 minutes |
-| logic_phase | 4 | 2.3 minutes | 9 minutes |
-| comparator | 4 | 1.7 minutes | 7 minutes |
-| supply (calibration and a read line) | 1 | 5.1 minutes | 5 minutes |
-| flow (OpenROAD, two cores) | 1 | 4.8 minutes | 5 minutes |
-| model (block runs and five 1 ms read lines) | 1 | 3.9 minutes | 4 minutes |
-| planted faults (model at tt, logic_phase at four corners, logic) | 6 | | 3.6 minutes of wall time |
-
-The gain and settling rows need neither the logic nor a calibration, so they run as plain decks whose phases come from benches/read_cycle.spice, which took their run folders' time from 157 to 51 minutes against the CI run of commit 507f08b. The trim bench's reset phase takes three operating points in place of a 32-code sweep, and its threshold search a 0.25 ns maximum step in place of 0.1 ns, which took a trim run folder from about 50 to about 26 seconds. The 1000 model calibrations a sample behind the datasheet's miss rates moved to `make miss-rates`. The whole-column startup runs are now the largest share, at about 1 second of one core a tick, and their time points are set by the clock and phase edges rather than the maximum step (a 50 ns maximum saved 6% of a run at tt).
+The whole-column startup runs are the largest share, at about 1 second of one core a tick. The gain and settling rows need neither the logic nor a calibration, so they run as plain decks whose phases come from benches/read_cycle.spice.
 
 ## Use
 

@@ -41,7 +41,8 @@ the column's step at RD1 no longer depends on the level that the previous line l
 precharge opens one tick before top closes, so the level source first moves the plates while the
 top plates float on the shorted amplifier, and V_CMI then takes its charge while the level still
 holds the bottom plates. With top closed first and a one-tick precharge, a plate started RD1 about
-50 mV above the level after a bright line at ss_cold, against about 20 mV in this order. RD2 has 11
+50 mV above the level after a bright line at ss_cold, against about 20 mV in this order (probe decks
+with ideal phase edges, nominal sample, schematic, recorded in the design failures). RD2 has 11
 ticks rather than 8, because a dark line after a bright one kicks V_CMI when RD2 closes.
 
 The read cycle from position 0 to a settled output (8 ticks of amplify) is 41 ticks (4.1 us).

@@ -87,7 +87,7 @@ Second review
      - A row deselected during exposure pulls the floating anode through the follower's gate, and a reselect leaves it 15 mV or more off at 105 C, which calibration never sees.
      - major
      - The row select changes only at positions 32 and 33 of a read cycle, while the zeroing switch shorts the anode. The pixel bench measured the deselect case for reference (-2.9 mV left at ss_hot, -58 mV at ff_hot).
-     - logic testbench (phase table checked every tick); pixel release bench; ``make full-exposure`` reads a dark line after the full 1 ms exposure at ff_hot 0.14 mV from the calibration read, and the held calibration read droops by at most 0.005 mV over a whole line at tt, ss_cold and ff_hot (datasheet)
+     - logic testbench (phase table checked every tick); pixel release bench; ``make full-exposure`` on the circuit before the bottom-plate precharge read a dark line after the full 1 ms exposure at ff_hot 0.14 mV from the calibration read, and the held calibration read drooped by at most 0.005 mV over a whole line at tt, ss_cold and ff_hot; on this release the precharge gates leak the held bottom plates at 105 C, so at ff_hot the hold moves more over a line, and the target was not run again (datasheet)
    * - S3
      - No bench measured the comparator's offset, and a large one saturates one polarity of the search while residual_offset and pretrim_in_range still pass.
      - major

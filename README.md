@@ -39,7 +39,7 @@ The datasheet (doc/datasheet.rst) gives the pins, operating conditions, timing, 
 
 Every figure above comes from `.ci/run` in a fresh clone of commit a33c0d0 with an empty HOME: ota and trim_dac SIGNOFF PASS, satcol SIGNOFF OPEN on its one pending row, all five planted faults caught, 312 tcltests passed. supply_current has no figure in CI, because the CI bench runs the logic in d_cosim. With the routed logic in kit cells beside the analog (`make supply-routed`, chgtol 1e-15) the whole IP drew 56.4 uA over a line at tt on the design before the precharge (logic 6.7 uA), and that target was not run again on this release. It needs about two hours of one core, too long for CI.
 
-The full 1 ms exposure (`make full-exposure` on commit 507f08b, one run a corner) ran to its end at tt, ss_cold and ff_hot: the calibration read held over a whole line droops by at most 0.005 mV, and at ff_hot a dark line read after the full exposure sits 0.14 mV from the calibration read (datasheet).
+The full 1 ms exposure (`make full-exposure` on commit 507f08b, one run a corner) ran to its end at tt, ss_cold and ff_hot on the circuit before the bottom-plate precharge: the calibration read held over a whole line drooped by at most 0.005 mV, and at ff_hot a dark line read after the full exposure sat 0.14 mV from the calibration read (datasheet). On this release the precharge gates leak the held bottom plates at 105 C, so at ff_hot the held output and the floating OTA inputs (xp, xn) move more over a line than on that circuit, and this release's read gap is the read_gap row above. The target was not run again on this release.
 
 The main function at work, from the startup bench at tt (written by `make sim`): the search in each comparator polarity, the kept code and the dark read after done.
 

@@ -259,7 +259,7 @@ read 0 (mV)                    364.224   584.128   0.664
 read 0 minus held (mV)         363.691   583.749   0.140
 =============================  ========  ========  ========
 
-These figures come from the circuit before the bottom-plate precharge. On it, over a whole 1 ms line the held output moved by at most 0.005 mV, and the hold capacitors' leakage moved xp and xn together by 2 to 5 mV, with 0.0001 mV or less between them. On this release the precharge gates leak the held bottom plates at 105 C, so at ff_hot the held output and xp, xn move more over a line than the table shows; ``make full-exposure`` was not run again on this release. At ff_hot a dark line read after the full exposure sat 0.14 mV from the calibration read; this release's read gap is the read_gap row of the results table. At tt the 1 nA read agrees with the model bench's transistor read line at 1 nA (362.378 mV) within 1.9 mV. At ss_cold 1 nA lifts the anode to 0.651 V, above the 0.45 V range of the gain row, so that read is outside what the gain row covers.
+These figures come from the circuit before the bottom-plate precharge. On it, over a whole 1 ms line the held output moved by at most 0.005 mV, and the hold capacitors' leakage moved xp and xn together by 2 to 5 mV, with 0.0001 mV or less between them. On this release the precharge gates leak the held bottom plates at 105 C, so at ff_hot the held output and xp, xn move more over a line than the table shows; ``make full-exposure`` was not run again on this release. At ff_hot a dark line read after the full exposure sat 0.14 mV from the calibration read; this release's read gap is the read_gap row of the results table. At tt the 1 nA read agreed within 1.9 mV with the model bench's transistor read line at 1 nA on that circuit (362.378 mV, CI run of commit 9f39541). At ss_cold 1 nA lifted the anode to 0.651 V, above the 0.45 V range of the gain row, so that read is outside what the gain row covers.
 
 The figures come from one run at each corner of ``make full-exposure`` on commit 507f08b, whose circuits and logic are those of commit a60b306, with every analog block on its schematic, the OTA and trim DAC extracted and the logic in d_cosim. Each run took 1 hour 27 minutes to 1 hour 35 minutes of one core and 443,000 to 516,000 time points, and raised done on its tick.
 
